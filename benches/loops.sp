@@ -1,0 +1,178 @@
+* loops.sp  loop gains of the gain stage, band-pass and demodulator
+* Each loop is broken at the pins that the top level ties together, with a
+* 0 V source and a 0 A source in the break, so the operating point is that of
+* the closed loop. Middlebrook's double injection gives the loop gain.
+
+* ----------------------------------------------------------------------------
+* Gain stage, both loops broken
+* ----------------------------------------------------------------------------
+
+VGSDD  GSVDD 0 {vdd}
+VGSCM  GSVCM 0 {vdd/2}
+IGSIB  GSVDD GSIB 10u
+VGSIN  GSSRC 0 {vdd/2}
+RGSP   GSSRC GSINP 500
+RGSN   GSSRC GSINN 500
+XGS    GSINP GSINN GSOUTP GSOUTN GSFBP GSFBN GSVCM GSIB GSCMO GSCMI GSVDD 0 gain_stage
+CGSP   GSOUTP 0 100f    $ band-pass input and wire, estimate
+CGSN   GSOUTN 0 100f
+VGSDP  GSFBP GSOUTP dc 0 ac 0
+VGSDN  GSFBN GSOUTN dc 0 ac 0
+IGSDP  0 GSOUTP dc 0 ac 0
+IGSDN  0 GSOUTN dc 0 ac 0
+VGSC   GSCMI GSCMO dc 0 ac 0
+IGSC   0 GSCMO dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Band-pass common-mode loops, at code 0 (least capacitance)
+* ----------------------------------------------------------------------------
+
+VBPDD  BPVDD 0 {vdd}
+VBPCM  BPVCM 0 {vdd/2}
+IBPIB  BPVDD BPIB 10u
+VBPIP  BPINP 0 {vdd/2}
+VBPIN  BPINN 0 {vdd/2}
+VBPHI  BPHI 0 {vdd}
+XBP    BPINP BPINN BPOUTP BPOUTN 0 0 0 0 0 BPHI BPVCM BPIB BPC1O BPC1I BPC2O BPC2I BPVDD 0 bandpass
+CBPP   BPOUTP 0 40f     $ demodulator inputs and wire, estimate
+CBPN   BPOUTN 0 40f
+VBPJ1  BPC1I BPC1O dc 0 ac 0
+IBPJ1  0 BPC1I dc 0 ac 0
+VBPJ2  BPC2I BPC2O dc 0 ac 0
+IBPJ2  0 BPC2I dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Demodulator common-mode loop
+* ----------------------------------------------------------------------------
+
+VDMDD  DMVDD 0 {vdd}
+VDMCM  DMVCM 0 {vdd/2}
+IDMIB  DMVDD DMIB 10u
+VDMIP  DMINP 0 1.0
+VDMIN  DMINN 0 1.0
+VDMPH  DMPH 0 {vdd}
+VDMPB  DMPHB 0 0
+XDM    DMINP DMINN DMOUTP DMOUTN DMPH DMPHB DMVCM DMIB DMCMO DMCMI DMVDD 0 demod
+CDMP   DMOUTP 0 1p      $ output pad load
+CDMN   DMOUTN 0 1p
+VDMJ   DMCMI DMCMO dc 0 ac 0
+IDMJ   0 DMCMO dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* gain stage, differential
+alter @vgsdp[acmag] = 0.5
+alter @vgsdn[acmag] = -0.5
+ac dec 20 100 10g
+set pv = $curplot
+let tv = -(v(gsoutp) - v(gsoutn))/(v(gsfbp) - v(gsfbn))
+alter @vgsdp[acmag] = 0
+alter @vgsdn[acmag] = 0
+alter @igsdp[acmag] = 0.5
+alter @igsdn[acmag] = -0.5
+ac dec 20 100 10g
+alter @igsdp[acmag] = 0
+alter @igsdn[acmag] = 0
+let ib = -(i(vgsdp) - i(vgsdn))
+let ti = (1 - ib)/ib
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=last
+meas ac phc find tph at=fc
+let pm_gain_dm_deg = 180 + phc
+let t0_gain_dm = tmag[0]
+echo "pm_gain_dm_deg = $&pm_gain_dm_deg"
+echo "t0_gain_dm = $&t0_gain_dm"
+set pm_dm = "$&pm_gain_dm_deg"
+
+* gain stage, common mode
+alter @vgsc[acmag] = 1
+ac dec 20 100 10g
+set pv = $curplot
+let tv = -v(gscmo)/v(gscmi)
+alter @vgsc[acmag] = 0
+alter @igsc[acmag] = 1
+ac dec 20 100 10g
+alter @igsc[acmag] = 0
+let ib = -i(vgsc)
+let ti = (1 - ib)/ib
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=last
+meas ac phc find tph at=fc
+let pm_gain_cm_deg = 180 + phc
+echo "pm_gain_cm_deg = $&pm_gain_cm_deg"
+
+* band-pass, node 1
+alter @vbpj1[acmag] = 1
+ac dec 50 1k 100meg
+set pv = $curplot
+let tv = -v(bpc1o)/v(bpc1i)
+alter @vbpj1[acmag] = 0
+alter @ibpj1[acmag] = 1
+ac dec 50 1k 100meg
+alter @ibpj1[acmag] = 0
+let io = -i(vbpj1)
+let ti = -io/(io + 1)
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_bp_cm1_deg = $&pm"
+set pm_bp1 = "$&pm"
+
+* band-pass, node 2
+alter @vbpj2[acmag] = 1
+ac dec 50 1k 100meg
+set pv = $curplot
+let tv = -v(bpc2o)/v(bpc2i)
+alter @vbpj2[acmag] = 0
+alter @ibpj2[acmag] = 1
+ac dec 50 1k 100meg
+alter @ibpj2[acmag] = 0
+let io = -i(vbpj2)
+let ti = -io/(io + 1)
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_bp_cm2_deg = $&pm"
+set pm_bp2 = "$&pm"
+
+* demodulator
+alter @vdmj[acmag] = 1
+ac dec 20 1k 1g
+set pv = $curplot
+let tv = -v(dmcmo)/v(dmcmi)
+alter @vdmj[acmag] = 0
+alter @idmj[acmag] = 1
+ac dec 20 1k 1g
+alter @idmj[acmag] = 0
+let il = -i(vdmj)
+let ti = (1 - il)/il
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_demod_cm_deg = $&pm"
+
+* worst amplifier loop of the filter cells
+let pm_filter_deg = min(min(pm, $pm_bp1), $pm_bp2)
+echo "pm_filter_deg = $&pm_filter_deg"
+.endc
+.end

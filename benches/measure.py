@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# measure.py  waveform measurements for the bench post scripts
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the first column does not rise")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_tagged(path, tag, fields):
+    """Rows of 'tag value value ...' lines that a deck echoed into its log."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                words = line.split()
+                if not words or words[0] != tag:
+                    continue
+                if len(words) != fields + 1:
+                    raise MeasureError(f"{path}:{number}: '{line.strip()}' is not {fields} values")
+                try:
+                    rows.append([float(word) for word in words[1:]])
+                except ValueError as error:
+                    raise MeasureError(f"{path}:{number}: {error}") from error
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} has no '{tag}' lines")
+    return rows
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name} (have {', '.join(sorted(data))})")
+    return data[name]
+
+
+# ----------------------------------------------------------------------------
+# Time-domain figures
+# ----------------------------------------------------------------------------
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop] (trapezoid rule)."""
+    if not stop > start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the record")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def crossing(time, value, level, edge="rise", after=None, number=1):
+    """Time of the numbered crossing of level on the given edge, linearly interpolated."""
+    above = value > level
+    if edge == "rise":
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    if after is not None:
+        indices = indices[time[indices + 1] > after]
+    if len(indices) < number:
+        raise MeasureError(f"{edge} number {number} through {level} not found")
+    index = indices[number - 1]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def sine_fit(time, value, frequency, start, stop):
+    """Amplitude and offset of the best sine of the given frequency over [start, stop]."""
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 16:
+        raise MeasureError(f"too few samples for a sine fit between {start} and {stop}")
+    omega = 2 * math.pi * frequency
+    t = time[mask]
+    basis = np.column_stack((np.sin(omega * t), np.cos(omega * t), np.ones_like(t)))
+    (a, b, offset), *_ = np.linalg.lstsq(basis, value[mask], rcond=None)
+    return float(math.hypot(a, b)), float(offset)
+
+
+def settle_time(time, value, start, tolerance, final_span):
+    """Time from start after which value stays within tolerance of its final value.
+
+    The final value is the mean over the last final_span of the record.
+    """
+    if time[-1] - final_span <= start:
+        raise MeasureError("the record ends before the final value can be taken")
+    final = window_mean(time, value, time[-1] - final_span, time[-1])
+    outside = np.nonzero((np.abs(value - final) > tolerance) & (time >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the signal is not settled at the end of the record")
+    return float(time[last + 1] - start)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Code, phase and band-pass figures
+# ----------------------------------------------------------------------------
+
+def code_at(data, names, at, high):
+    """Integer read from logic levels at a time, most significant name first."""
+    code = 0
+    for name in names:
+        level = float(np.interp(at, column(data, "time"), column(data, name)))
+        if 0.2 * high < level < 0.8 * high:
+            raise MeasureError(f"{name} is between levels ({level:.3f} V) at {at}")
+        code = 2 * code + (level > 0.5 * high)
+    return code
+
+
+def nearest_zero_phase(phases):
+    """Index of the phase (degrees) nearest zero."""
+    if not phases:
+        raise MeasureError("no phases")
+    return int(min(range(len(phases)), key=lambda index: abs(phases[index])))
+
+
+def band_q(frequency, magnitude):
+    """Centre over -3 dB bandwidth of a band-pass magnitude response."""
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(magnitude) - 1:
+        raise MeasureError("the peak lies at the edge of the sweep")
+    level = magnitude[peak] / math.sqrt(2)
+    below = np.nonzero(magnitude[:peak] < level)[0]
+    above = np.nonzero(magnitude[peak:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasureError("the sweep does not reach -3 dB on both sides")
+    low_index = below[-1]
+    high_index = peak + above[0]
+    low = np.interp(level, magnitude[low_index:low_index + 2], frequency[low_index:low_index + 2])
+    high = np.interp(level, magnitude[high_index - 1:high_index + 1][::-1],
+                     frequency[high_index - 1:high_index + 1][::-1])
+    return float(frequency[peak] / (high - low))
+
+
+def ripple_lsb(time, q, strobes, lsb, period):
+    """Largest deviation of q at a strobe from its mean over the chop period before it, in LSB."""
+    if lsb <= 0:
+        raise MeasureError("the LSB step of the quadrature output is not positive")
+    deviations = []
+    for at in strobes:
+        mean = window_mean(time, q, at - period, at)
+        deviations.append((float(np.interp(at, time, q)) - mean) / lsb)
+    return worst(deviations)

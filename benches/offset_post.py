@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# offset_post.py  offsets and gains of the offset bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+# bench schedule, as in offset.sp (windows are whole chop periods)
+BRIDGE = 5e-3
+ZERO_WINDOW = (232e-6, 248e-6)
+HIGH_WINDOW = (300e-6, 316e-6)
+PRE_HIGH_WINDOW = (360e-6, 376e-6)
+PRE_ZERO_WINDOW = (424e-6, 440e-6)
+SETTLE_AFTER_DONE = 65e-6
+BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
+
+
+def offsets(data, vdd):
+    time = measure.column(data, "time")
+    out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
+    done = measure.crossing(time, measure.column(data, "v(done)"), vdd / 2, "rise")
+    if ZERO_WINDOW[0] - done < SETTLE_AFTER_DONE:
+        raise measure.MeasureError(f"calibration ended at {done * 1e6:.1f} us, too late for the zero window")
+
+    zero = measure.window_mean(time, out, *ZERO_WINDOW)
+    high = measure.window_mean(time, out, *HIGH_WINDOW)
+    pre_high = measure.window_mean(time, out, *PRE_HIGH_WINDOW)
+    pre_zero = measure.window_mean(time, out, *PRE_ZERO_WINDOW)
+    gain = (high - zero) / BRIDGE
+    gain_precal = (pre_high - pre_zero) / BRIDGE
+    if gain == 0 or gain_precal == 0:
+        raise measure.MeasureError("a gain is zero")
+    return {
+        "cal_code": measure.code_at(data, BITS, done + 1e-6, vdd),
+        "gain_cal": gain,
+        "vos_uv": zero / gain * 1e6,
+        "gain_precal": gain_precal,
+        "vos_precal_uv": pre_zero / gain_precal * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    try:
+        data = measure.read_wrdata(os.path.join(folder, "offset.dat"))
+        result = offsets(data, float(os.environ["SIGNOFF_VDD"]))
+    except measure.MeasureError as error:
+        raise SystemExit(f"offset_post: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

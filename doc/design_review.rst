@@ -1,0 +1,143 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and what covers them
+.. ---------------------------------------------------------------------------
+
+=======================
+naichop design review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. A second reading of the plan added cases R1 to R4.
+Each row below gives the failing case, its severity, the fix and the test or
+run that covers it. The last column says whether that test exists and what it
+has shown so far; section 2 names the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - D1
+     - One folded-cascode stage loaded by 220 kohm of feedback network has a
+       DC loop gain near 20 (15 at fast_hot), so T/(1+T) is 0.94 to 0.96 and
+       the lowest gain falls near 89 V/V.
+     - Breaks gain_dc and gain_5k.
+     - T/(1+T) counted in the gain budget, R2 re-centred near 210 kohm,
+       T of 14 or more at fast_hot, output common mode sensed by gates.
+     - loops.t0_gain_dm and chain.gain_dc at every CI corner. Both benches
+       exist.
+   * - D2
+     - Keeping a bit while the filter leads stops up to one LSB low, and
+       detuning costs cos²φ of gain.
+     - Breaks the gain rows at slow_cold and raises the offset.
+     - A half-LSB unit per integrator, off while CAL is high, so the search
+       ends at the nearest code.
+     - chain gain rows and chain.code_error_lsb. The logic bench that places
+       the zero-phase point across a code is not built yet (listed in
+       signoff/pending).
+   * - D3
+     - With the strobe on a rising clock edge, the filtered quadrature output
+       is read at a ripple peak, up to 0.9 LSB at fast_hot.
+     - Breaks cal_code at fast_hot.
+     - STROBE rises on the falling clock edge 135 degrees after a rising PH
+       edge, near the ripple's zero crossing.
+     - chain.q_ripple_lsb and chain.code_error_lsb at every CI corner.
+   * - D4
+     - Passive demodulators load node 1 differently while chopping and when
+       frozen, so the chopped gain and any model built from AC blocks differ
+       by 15 to 65 %.
+     - Breaks gain_dc or model_gain.
+     - Current-mode demodulators, so node 1 sees gates only in every
+       analysis.
+     - chain.gain_dc now; model.gain_error_pct when the model exists.
+   * - D5
+     - ±0.39 V per side at node 1 around 0.81 V does not fit an input pair at
+       slow_cold.
+     - Breaks the function rows and the calibration at slow_cold.
+     - Node 1 at ±0.2 V per side around about 1.0 V, the factor of two taken
+       in the demodulator.
+     - chain.fullscale_error_pct at slow_cold. The crossing with res and cap
+       low runs outside CI and has not been run yet.
+   * - D6
+     - Mid-rail switches sized at typical measure about 1.9 kohm at slow_cold.
+     - Breaks the gain and the function at slow_cold.
+     - Transmission gates whose nfet_01v8_lvt alone gives 200 ohm or less at
+       slow_cold, with the input select merged into the chopper.
+     - chop_in.ron_n_ohm and chop_in.ron_ohm at every CI corner.
+   * - D7
+     - Grounded demodulator capacitors give a common-mode τ of 6.5 us and a
+       start-up of about 22 us at slow_cold.
+     - Breaks startup at slow_cold.
+     - One floating MIM across each demodulator output pair.
+     - startup.settle_us over OUTP/OUTN, the quadrature pair, node 1, the
+       gain-stage outputs and VCM.
+   * - D8
+     - The spike leak was low by π/2, giving 34 to 41 uV of offset.
+     - Breaks offset.
+     - (2τ/T)·Vs of 25 uV or less, and at most 0.66 LSB of detuning.
+     - offset.vos_uv, five mismatch samples at each CI corner.
+   * - D9
+     - The chain ran about 600 us and CI 16 to 49 minutes.
+     - A time-out would fail rows.
+     - Calibration goes straight into the full-scale readings, runs start from
+       an operating point, the offset is read 65 us after DONE over whole chop
+       periods, and the CPU cost is measured.
+     - CPU seconds of every bench in the README; tests of the offset reader
+       (tests/test_measure.py).
+   * - D10
+     - The offset before calibration was divided by the calibrated gain.
+     - A printed figure 6 to 12 times too small.
+     - The offset bench measures the gain at code 16 in the same run.
+     - offset.gain_precal; reader tests with a known code-16 gain in both
+       orders.
+   * - D11
+     - The centre-frequency extremes lie outside the CI corners and one of
+       them needs code 31.1.
+     - Costs margin at the crossings.
+     - Typical tunes near code 12, transconductors with gm·R of 10 or more,
+       both f0 extremes run as crossings.
+     - chain at the two f0-extreme crossings, outside CI. Not run yet.
+   * - R1
+     - In the demodulator the upper current sources sit after the switches,
+       so 1 % mismatch between them gives about 40 uV at the input.
+     - Breaks offset under mismatch.
+     - The upper sources are commutated too, so their mismatch becomes
+       250 kHz ripple.
+     - offset.vos_uv under mismatch.
+   * - R2
+     - A temperature change after calibration detunes the band-pass. From
+       -40 C to 85 C, cos²φ falls to about 0.72 and the gain to about 74 V/V;
+       about 10 C is enough to miss 90 V/V from the worst tuned case.
+     - Breaks the gain rows in use, unseen by benches that calibrate and
+       measure at one temperature.
+     - The datasheet tells the user to pulse RST_N after a temperature change
+       of 10 C or more.
+     - A run that calibrates at one temperature and measures at another is
+       not built yet (listed in signoff/pending).
+   * - R3
+     - With the bridge at +5 mV during calibration, a select stuck on the
+       bridge still finds the right code.
+     - A broken input select passes the chain.
+     - The chain holds the bridge at -5 mV during calibration, opposite to
+       the calibration voltage, then reads -5 mV and +5 mV.
+     - chain.cal_code and chain.gain_dc.
+   * - R4
+     - The offset bench had no calibrated gain of its own, so a mistuned
+       sample could pass.
+     - A mistuned mismatch sample reads low.
+     - Every offset sample reads +5 mV after calibration and divides by the
+       gain found there.
+     - offset.vos_uv (with offset.gain_cal printed); reader tests.
+
+2 Runs
+======
+
+The status column above is filled from the runs listed in the README's table
+of results.

@@ -1,0 +1,84 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=========================
+naichop design failures
+=========================
+
+Each note gives what was seen, its cause and the fix. Block notes come from
+the block testbenches at the corner named; chain notes from the whole circuit.
+
+1 Gain stage
+============
+
+1. The output common mode collapsed to 0.15 V at the first operating point.
+   The pfet current sources were too small for a pfet_01v8 threshold near
+   1 V. They were widened into weak inversion and the range of the
+   common-mode feedback was raised to three times its nominal current.
+2. The output common mode was off by -35 to +43 mV across the corners. The
+   mirror references ran at Vds = Vgs (0.7 to 1.2 V) while their copies sat at
+   0.2 to 0.3 V. The IB and PB references and the common-mode diode were
+   cascoded and the fixed source width was re-centred.
+3. A cascode on the PB branch, gated by the nmos cascode bias, allowed a
+   state with no current, because each bias needed the other. The cascode was
+   removed and start-up was checked from a supply ramp at the three corners.
+4. The flicker noise of the output sinks was 5.2 nV/rtHz each at L = 1 um.
+   The IB mirror family (tail, sinks, common-mode tails) moved to L = 2 um,
+   which gives 2.7 nV/rtHz.
+
+2 Band-pass
+===========
+
+1. Body effect held each transconductor to 0.77/R at gm·R of about 7. Every
+   resistor was sized to the simulated transconductance, and the ratio was
+   checked to hold within 1 % over the corners.
+2. The first common-mode feedback drove the load gates from a pfet diode on
+   the nfet pair's drain, and the pair fell into triode because a pfet_01v8
+   load needs about 1.3 V of gate drive. A fixed nfet sink now sets the diode
+   current and the pair trims it through a short pfet mirror.
+3. Resistor tails give common-mode transconductance, which closes a positive
+   common-mode loop through the two integrators. The operating point latched
+   with node 1 low and node 2 high at typical, and again at fast_hot with
+   code 23. The feedback ranges were widened so node 2's loads can reach zero
+   current and node 1's keep 20 % in hand at fast_hot, and a start-up and a
+   forced-state recovery were run at each corner.
+4. Narrow pfet diodes (W of 1 to 2 um) mirrored about 30 % above their width
+   ratio. The ratios were set from simulation.
+
+3 Demodulator and comparator
+=============================
+
+1. A plain degenerated pair at the demodulator's small current gave a
+   transconductance well short of 1/R. The input was rebuilt with flipped
+   followers that hold each end of the degeneration resistor on its input.
+2. Body effect gives the followers a gain of about 0.86, which left the
+   demodulator gain short of 2. The load resistors were re-centred on the
+   simulated gain.
+3. With a single cascode between the output sources and the commutator, a
+   cascode mismatch moved the source drains in step with PH and gave 1 to
+   2 mV of output offset. The switches now sit between two cascodes.
+4. The upper current sources sat after the switches, so their mismatch was
+   never chopped. They are commutated by their own switches, and the output
+   offset under mismatch is 0.19 mV or less in the block testbench.
+5. The demodulator common-mode loop had no phase margin with the floating
+   capacitor alone. Small grounded capacitors on the outputs set its
+   bandwidth.
+6. The set-reset latch was first driven straight from the StrongARM nodes,
+   which loaded them by an amount that depended on the held state, so a 1 mV
+   input lost to the previous decision. Inverters now buffer the nodes ahead
+   of a NOR latch.
+
+4 Benches
+=========
+
+1. ngspice's alter with a vector of an earlier plot did nothing, so a first
+   code sweep showed one phase for every code. The sweeps keep their state in
+   control variables, which outlive the plots that each ac run opens.
+2. The first chain run stopped in the bank phase sweep. The save list that
+   trims the transient record applies to the ac analyses too, and it held
+   none of the second copy's nodes. They were added to the list.
+3. The first whole-circuit calibration ran to code 31. The comparator
+   inputs were the wrong way round, so CMP was high when f0 lay below
+   250 kHz and every trial bit was kept. The comparator now reads QN against
+   QP, so CMP is high exactly when the quadrature output is negative.
