@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/naichop.toml
 CORNER  ?= typical
-BENCHES := chain offset noise loops startup chop_in
+BENCHES := chain offset noise loops startup chop_in demod
 RTL     := rtl/naichop_wrap.v rtl/naichop_ctrl.sv
 LIB     := build/rtl/naichop_wrap.so
 

@@ -9,11 +9,11 @@ naichop design review
 1 Findings
 ==========
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan. A second reading of the plan added cases R1 to R4.
-Each row below gives the failing case, its severity, the fix and the test or
-run that covers it. The last column says whether that test exists and what it
-has shown so far; section 2 names the runs.
+Findings D1 to D11 come from the design review of the plan, made before any
+design work. Cases R1 to R4 come from a second reading of the plan and the
+specification, made without simulation. Each row gives the failing case, its
+severity, the fix and the test or run that covers it, with whether that test
+exists and what it has shown. Section 2 gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ has shown so far; section 2 names the runs.
      - A half-LSB unit per integrator, off while CAL is high, so the search
        ends at the nearest code.
      - chain gain rows and chain.code_error_lsb. The logic bench that places
-       the zero-phase point across a code is not built yet (listed in
-       signoff/pending).
+       the zero-phase point across a code is not built yet (on the pending
+       list).
    * - D3
      - With the strobe on a rising clock edge, the filtered quadrature output
        is read at a ripple peak, up to 0.9 LSB at fast_hot.
@@ -110,7 +110,9 @@ has shown so far; section 2 names the runs.
      - Breaks offset under mismatch.
      - The upper sources are commutated too, so their mismatch becomes
        250 kHz ripple.
-     - offset.vos_uv under mismatch.
+     - The project's row demod_offset: the demodulator alone, output offset
+       within ±0.5 mV (5 uV at the input) over five mismatch samples at each
+       CI corner; and offset.vos_uv. Both benches exist.
    * - R2
      - A temperature change after calibration detunes the band-pass. From
        -40 C to 85 C, cos²φ falls to about 0.72 and the gain to about 74 V/V;
@@ -120,7 +122,7 @@ has shown so far; section 2 names the runs.
      - The datasheet tells the user to pulse RST_N after a temperature change
        of 10 C or more.
      - A run that calibrates at one temperature and measures at another is
-       not built yet (listed in signoff/pending).
+       not built yet (on the pending list).
    * - R3
      - With the bridge at +5 mV during calibration, a select stuck on the
        bridge still finds the right code.

@@ -82,3 +82,14 @@ the block testbenches at the corner named; chain notes from the whole circuit.
    inputs were the wrong way round, so CMP was high when f0 lay below
    250 kHz and every trial bit was kept. The comparator now reads QN against
    QP, so CMP is high exactly when the quadrature output is negative.
+
+5 Whole circuit
+===============
+
+1. The gain at 5 kHz was 89.66 V/V at slow_cold in the chain run of the
+   schematic, against 90 to 110. The search stopped at code 3 where the
+   bank's phase sweep puts zero phase nearest code 4, a miss of one LSB that
+   the code row allows, and the droop at 5 kHz of the band-pass sidebands
+   and the output low-pass takes the rest (gain_dc is 96.00 V/V there).
+   The cause of the low decision at the boundary is not found yet. The row
+   stays on the pending list until the slow and fast corners are closed.

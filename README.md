@@ -1,0 +1,181 @@
+<!-- ------------------------------------------------------------------------
+     README.md  naichop chopper amplifier datasheet
+     ------------------------------------------------------------------------ -->
+
+# naichop
+
+## 1 Description
+
+naichop is a chopper-stabilized bridge-sensor amplifier for SKY130 with a
+gain of 100 V/V on a ±5 mV bridge. The input is modulated at 250 kHz, gained
+by ten in a fully differential folded-cascode stage and filtered by a gm-C
+band-pass of Q 5 centred on the chopping frequency. A current-mode
+demodulator returns the signal to baseband. Because the band-pass passes only
+the fundamental of the modulated signal, the spikes of the input switches
+leave a residual of (2τ/T)²·Vs instead of the wide-band (2τ/T)·Vs.
+
+The band-pass centre moves with process and temperature, so it is tuned after
+every reset. The input is switched to a 5 mV calibration voltage, a
+quadrature demodulator and a StrongARM comparator read the sign of the
+band-pass phase at 250 kHz, and a successive approximation sets a 5-bit
+capacitor bank, eight chop periods a step. A half-LSB unit that is off during
+the search makes the result the code nearest zero phase.
+
+The analog blocks are hand-written SPICE subcircuits in ip/ on
+nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po. The
+controller is synthesisable SystemVerilog in rtl/ and enters the
+testbenches through d_cosim with Verilator.
+
+## 2 Block diagram
+
+The blocks are connected as shown below.
+
+```
+ CALP/CALN (5 mV)
+      |
+ INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--> OUTP/OUTN
+ INN -+     ^ PH, CAL                     node 1            +-[demod Q]--[comparator]--> CMP
+            |                                                    ^ PQ          ^ STROBE
+ CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DONE --[drivers]
+ IBIAS 10 uA --[bias]-- tail currents, VCM
+```
+
+## 3 Pins
+
+The analog top level `naichop` (ip/naichop.spice) has the pins below. The
+controller `naichop_ctrl` (rtl/naichop_ctrl.sv) takes CLK, RST_N, CAL_EN and
+CMP and drives PH, PQ, CAL, T4..T0, STROBE and DONE.
+
+| Pin          | Direction | Description                                                     |
+|--------------|-----------|-----------------------------------------------------------------|
+| VDD, VSS     | supply    | 1.62 V to 1.98 V, -40 C to 85 C                                 |
+| INP, INN     | input     | bridge, common mode VDD/2, ±5 mV full scale                     |
+| CALP, CALN   | input     | 5 mV calibration voltage at VDD/2                               |
+| IBIAS        | input     | 10 uA sunk by the IP                                            |
+| OUTP, OUTN   | output    | in-phase output, common mode VDD/2, 100 V/V, 1 pF load each     |
+| PH, PQ       | input     | 250 kHz chop phases, in phase and 90 degrees late               |
+| CAL          | input     | high: input on CALP/CALN, half-LSB units off                    |
+| T4..T0       | input     | bank code                                                       |
+| STROBE       | input     | comparator strobe                                               |
+| CMP          | output    | high when the band-pass centre lies above 250 kHz               |
+
+The controller's own pins are listed below.
+
+| Pin          | Direction | Description                                                     |
+|--------------|-----------|-----------------------------------------------------------------|
+| CLK          | input     | 1 MHz, rail to rail                                             |
+| RST_N        | input     | asynchronous reset, low active; calibration starts at release   |
+| CAL_EN       | input     | high: calibrate after reset; low: keep code 16                  |
+| DONE         | output    | high once calibration has finished                              |
+
+## 4 Operation
+
+While RST_N is low the code is 16 and CAL and DONE are low. After release
+with CAL_EN high, CAL rises and each bit from T4 down to T0 is tried for
+eight chop periods (32 us). STROBE rises on the falling CLK edge 135 degrees
+after a rising PH edge, where the quadrature ripple crosses zero, and the bit
+is kept when CMP is high. After the fifth decision (160 us) CAL falls, the
+half-LSB units turn on and DONE rises.
+
+The tuning holds for the temperature at which it was made. RST_N must be
+pulsed again after a change of 10 C or more, because the band-pass resistors
+move the centre frequency by about 0.05 %/C and the worst tuned case then
+falls below 90 V/V.
+
+## 5 Results
+
+The figures below were printed by `signoff sim` on the schematic, with
+junction areas and estimated wire loads, at the corner named. Each row gives
+the bench that made the figure. Offset rows list the smallest and largest of
+five fixed-seed mismatch samples.
+
+| Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
+|---------------------------------|----------------|----------------|----------------|----------------|---------|
+| fullscale_error_pct (%)         | ≤ 10           | 1.03           | 4.34           | 0.60           | chain   |
+| gain_dc (V/V)                   | 90 to 110      | 100.81         | 96.00          | 99.50          | chain   |
+| gain_5k (V/V)                   | 90 to 110      | 98.56          | **89.66**      | 97.34          | chain   |
+| idd_ua (uA)                     | ≤ 400, typical | 335.98         | 284.77         | 394.54         | chain   |
+| cal_time_us (us)                | ≤ 200          | 162.5          | 162.5          | 162.5          | chain   |
+| cal_code, ac_code               |                | 12, 12         | 3, 4           | 23, 23         | chain   |
+| code_error_lsb (LSB)            | -1 to 1        | 0              | -1             | 0              | chain   |
+| q_ripple_lsb (LSB)              |                | 0.160          | 0.181          | 0.233          | chain   |
+| bp_q                            |                | 5.03           | 5.07           | 4.95           | chain   |
+| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | OFFSC          | OFFFH          | offset  |
+| vos_precal_uv (uV)              |                | -0.88 to 4.42  | OFFPSC         | OFFPFH         | offset  |
+| gain_precal (V/V)               |                | 48.5 to 52.7   | GPSC           | GPFH           | offset  |
+| en_250k_nv (nV/rtHz)            | ≤ 40           | 31.30          | 28.55          | 32.87          | noise   |
+| pm_gain_dm_deg (deg)            | ≥ 50           | 67.0           | 64.9           | 69.6           | loops   |
+| pm_gain_cm_deg (deg)            | ≥ 50           | 62.0           | 63.7           | 61.1           | loops   |
+| pm_filter_deg (deg)             | ≥ 50           | 52.3           | 58.1           | 62.2           | loops   |
+| t0_gain_dm                      | ≥ 14 (design)  | 19.2           | 23.6           | 15.5           | loops   |
+| settle_us (us)                  | ≤ 20           | 1.12           | 2.22           | 1.07           | startup |
+| ron_n_ohm (ohm)                 | ≤ 200 (design) | 38.2           | 157.9          | 25.9           | chop_in |
+
+The gain at 5 kHz misses 90 V/V at slow_cold. Calibration stopped at code 3
+where code 4 lies nearest zero phase, and the 5 kHz droop of the band-pass
+sidebands and the output low-pass takes the rest. The row stays on the
+pending list until the corners are closed. The stretch rows of 10 uV offset
+and 25 nV/rtHz noise are printed by the same runs; the noise stretch is not
+met at any corner.
+
+## 6 Simulation cost
+
+Each bench runs one ngspice thread. The time of each run below was read from
+its run folder (command file written to log closed) in the runs of section 5,
+so it is wall time of one thread and close to its CPU time.
+
+| Bench   | Simulated | typical | slow_cold | fast_hot |
+|---------|-----------|---------|-----------|----------|
+| chain   | 530 us    | CHTT s  | CHSC s    | CHFH s   |
+| offset  | 440 us    | OFTT s  | OFSC s    | OFFH s   |
+| noise   | .noise    | 17 s    | 20 s      | 17 s     |
+| startup | 40 us     | 22 s    | 16 s      | 20 s     |
+| loops   | .ac       | 2 s     | 2 s       | 2 s      |
+| chop_in | .op       | 0.3 s   | 0.3 s     | 0.3 s    |
+
+The typical chain costs CHRATE CPU s per simulated microsecond, measured by
+`/usr/bin/time` around `signoff sim` of the chain alone. A whole `signoff
+run` with fifteen offset samples needs about TOTAL CPU hours.
+
+## 7 Use
+
+The project needs ngspice 45 with d_cosim, Verilator, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command of this workplace. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list (signoff/pending).
+
+The chain at typical is run and its figures printed by:
+
+```
+make chain
+```
+
+The tests of the project's measurement scripts are run by:
+
+```
+make test
+```
+
+One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
+`make offset CORNER=fast_hot`. The check that CI makes, the tests and then
+`signoff run signoff/naichop.toml`, is run by `make ci`, and .ci/run installs
+what it needs first.
+
+## 8 Deviations and open items
+
+The design departs from its plan in the points below.
+
+- The band-pass does not use its VCM pin. Both of its common modes follow a
+  reference of 0.57 VDD made in the block, which gives the transconductor
+  pairs room at slow_cold.
+- The band-pass damping is a resistor across node 1 instead of a damping
+  transconductor.
+- The band-pass transconductors reach gm·R of about 7.7 to 8.9, short of the
+  planned 10. Each resistor was sized to the simulated transconductance
+  instead.
+- The input noise of 31 nV/rtHz at typical meets the row of 40 but not the
+  stretch of 25, which needs R1 of 12 kohm or less.
+
+The layout of the core, the Python model, the logic bench and reset test,
+the flow of the controller, the planted faults and the full datasheet are not
+built yet. They stand on the pending list with every row that fails.
