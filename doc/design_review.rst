@@ -141,5 +141,29 @@ exists and what it has shown. Section 2 gives the runs.
 2 Runs
 ======
 
-The status column above is filled from the runs listed in the README's table
-of results.
+The status column above comes from `signoff sim` runs of the schematic, with
+junction areas and estimated wire loads, at typical, slow_cold and fast_hot;
+their figures stand in the README's table of results. What they showed, case
+by case:
+
+- D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 100.81, 96.00 and 99.50 V/V.
+  Met.
+- D2: code_error_lsb 0, -1 and 0. gain_5k misses at slow_cold (89.66 V/V,
+  code 3 against zero phase at code 4), so the case is still open there and
+  the row is on the pending list.
+- D3: q_ripple_lsb 0.16 to 0.23; calibration codes 12, 3 and 23.
+- D4: chain.gain_dc as above; the model does not exist yet.
+- D5: fullscale_error_pct 4.34 % at slow_cold. The crossing with res and cap
+  low has not been run.
+- D6: ron_n_ohm 157.9 ohm at slow_cold, under 200.
+- D7: settle_us 1.12, 2.22 and 1.07 us.
+- D8 and R1: vos_uv within -1.99 to 1.86 uV over fifteen samples;
+  demodulator output offset within -0.050 to 0.204 mV.
+- D9: the typical chain costs 1.34 CPU s per simulated microsecond; the
+  README gives the cost of every bench.
+- D10 and R4: gain_precal 6.6 to 52.7 V/V and gain_cal 93.3 to 100.2 V/V
+  over the samples, each dividing its own offset.
+- D11: typical calibrates to code 12. The f0 extremes have not been run.
+- R2: not built; on the pending list.
+- R3: with the bridge at -5 mV through calibration, cal_code equals ac_code
+  at typical and fast_hot, one LSB low at slow_cold.

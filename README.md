@@ -86,8 +86,8 @@ falls below 90 V/V.
 
 The figures below were printed by `signoff sim` on the schematic, with
 junction areas and estimated wire loads, at the corner named. Each row gives
-the bench that made the figure. Offset rows list the smallest and largest of
-five fixed-seed mismatch samples.
+the bench that made the figure. Rows of the offset and demod benches list
+the smallest and largest of five fixed-seed mismatch samples.
 
 | Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
 |---------------------------------|----------------|----------------|----------------|----------------|---------|
@@ -100,9 +100,12 @@ five fixed-seed mismatch samples.
 | code_error_lsb (LSB)            | -1 to 1        | 0              | -1             | 0              | chain   |
 | q_ripple_lsb (LSB)              |                | 0.160          | 0.181          | 0.233          | chain   |
 | bp_q                            |                | 5.03           | 5.07           | 4.95           | chain   |
-| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | OFFSC          | OFFFH          | offset  |
-| vos_precal_uv (uV)              |                | -0.88 to 4.42  | OFFPSC         | OFFPFH         | offset  |
-| gain_precal (V/V)               |                | 48.5 to 52.7   | GPSC           | GPFH           | offset  |
+| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | -0.54 to 1.86  | -1.99 to 1.76  | offset  |
+| vos_precal_uv (uV)              |                | -0.88 to 4.42  | -18.85 to 10.48 | -5.84 to 4.47  | offset  |
+| gain_precal (V/V)               |                | 48.5 to 52.7   | 6.59 to 7.82   | 34.5 to 35.6   | offset  |
+| gain_cal (V/V)                  |                | GCTT           | 93.3 to 100.2  | 94.1 to 99.5   | offset  |
+| cal_code                        |                | CCTT           | 3 to 4         | 22 to 23       | offset  |
+| vos_out_mv (mV)                 | ±0.5 (design)  | -0.039 to 0.145 | -0.035 to 0.100 | -0.050 to 0.204 | demod   |
 | en_250k_nv (nV/rtHz)            | ≤ 40           | 31.30          | 28.55          | 32.87          | noise   |
 | pm_gain_dm_deg (deg)            | ≥ 50           | 67.0           | 64.9           | 69.6           | loops   |
 | pm_gain_cm_deg (deg)            | ≥ 50           | 62.0           | 63.7           | 61.1           | loops   |
@@ -115,8 +118,9 @@ The gain at 5 kHz misses 90 V/V at slow_cold. Calibration stopped at code 3
 where code 4 lies nearest zero phase, and the 5 kHz droop of the band-pass
 sidebands and the output low-pass takes the rest. The row stays on the
 pending list until the corners are closed. The stretch rows of 10 uV offset
-and 25 nV/rtHz noise are printed by the same runs; the noise stretch is not
-met at any corner.
+and 25 nV/rtHz noise are printed by the same runs. The offset stretch is met
+at every corner, and the noise stretch at none. The demodulator row is the
+project's own: the demodulator alone, with no input, under mismatch.
 
 ## 6 Simulation cost
 
