@@ -31,8 +31,8 @@ exists and what it has shown. Section 2 gives the runs.
      - Breaks gain_dc and gain_5k.
      - T/(1+T) counted in the gain budget, R2 re-centred near 210 kohm,
        T of 14 or more at fast_hot, output common mode sensed by gates.
-     - loops.t0_gain_dm and chain.gain_dc at every CI corner. Both benches
-       exist.
+     - The project's row t0_gain_dm (14 or more) and chain.gain_dc at every
+       CI corner. Both benches exist.
    * - D2
      - Keeping a bit while the filter leads stops up to one LSB low, and
        detuning costs cos²φ of gain.
@@ -70,7 +70,8 @@ exists and what it has shown. Section 2 gives the runs.
      - Breaks the gain and the function at slow_cold.
      - Transmission gates whose nfet_01v8_lvt alone gives 200 ohm or less at
        slow_cold, with the input select merged into the chopper.
-     - chop_in.ron_n_ohm and chop_in.ron_ohm at every CI corner.
+     - The project's row chop_in_ron (ron_n_ohm 200 ohm or less) at every
+       CI corner; chop_in.ron_ohm printed beside it.
    * - D7
      - Grounded demodulator capacitors give a common-mode τ of 6.5 us and a
        start-up of about 22 us at slow_cold.
@@ -161,7 +162,7 @@ by case:
   demodulator output offset within -0.050 to 0.204 mV.
 - D9: the typical chain costs 1.34 CPU s per simulated microsecond; the
   README gives the cost of every bench.
-- D10 and R4: gain_precal 6.6 to 52.7 V/V and gain_cal 93.3 to 100.2 V/V
+- D10 and R4: gain_precal 6.6 to 52.7 V/V and gain_cal 93.3 to 101.2 V/V
   over the samples, each dividing its own offset.
 - D11: typical calibrates to code 12. The f0 extremes have not been run.
 - R2: not built; on the pending list.

@@ -40,7 +40,75 @@ The blocks are connected as shown below.
  IBIAS 10 uA --[bias]-- tail currents, VCM
 ```
 
-## 3 Pins
+## 3 Results
+
+The figures below were printed by `signoff sim` on the schematic, with
+junction areas and estimated wire loads, at the corner named. Each row gives
+the bench that made the figure. Rows of the offset and demod benches list
+the smallest and largest of five fixed-seed mismatch samples.
+
+| Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
+|---------------------------------|----------------|----------------|----------------|----------------|---------|
+| fullscale_error_pct (%)         | ≤ 10           | 1.03           | 4.34           | 0.60           | chain   |
+| gain_dc (V/V)                   | 90 to 110      | 100.81         | 96.00          | 99.50          | chain   |
+| gain_5k (V/V)                   | 90 to 110      | 98.56          | **89.66**      | 97.34          | chain   |
+| idd_ua (uA)                     | ≤ 400, typical | 335.98         | 284.77         | 394.54         | chain   |
+| cal_time_us (us)                | ≤ 200          | 162.5          | 162.5          | 162.5          | chain   |
+| cal_code, ac_code               |                | 12, 12         | 3, 4           | 23, 23         | chain   |
+| code_error_lsb (LSB)            | -1 to 1        | 0              | -1             | 0              | chain   |
+| q_ripple_lsb (LSB)              |                | 0.160          | 0.181          | 0.233          | chain   |
+| bp_q                            |                | 5.03           | 5.07           | 4.95           | chain   |
+| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | -0.54 to 1.86  | -1.99 to 1.76  | offset  |
+| vos_precal_uv (uV)              |                | -0.88 to 4.42  | -18.85 to 10.48 | -5.84 to 4.47  | offset  |
+| gain_precal (V/V)               |                | 48.5 to 52.7   | 6.59 to 7.82   | 34.5 to 35.6   | offset  |
+| gain_cal (V/V)                  |                | 97.4 to 101.2  | 93.3 to 100.2  | 94.1 to 99.5   | offset  |
+| cal_code                        |                | 12             | 3 to 4         | 22 to 23       | offset  |
+| vos_out_mv (mV)                 | ±0.5 (own row) | -0.039 to 0.145 | -0.035 to 0.100 | -0.050 to 0.204 | demod   |
+| en_250k_nv (nV/rtHz)            | ≤ 40           | 31.30          | 28.55          | 32.87          | noise   |
+| pm_gain_dm_deg (deg)            | ≥ 50           | 67.0           | 64.9           | 69.6           | loops   |
+| pm_gain_cm_deg (deg)            | ≥ 50           | 62.0           | 63.7           | 61.1           | loops   |
+| pm_filter_deg (deg)             | ≥ 50           | 52.3           | 58.1           | 62.2           | loops   |
+| t0_gain_dm                      | ≥ 14 (own row) | 19.2           | 23.6           | 15.5           | loops   |
+| settle_us (us)                  | ≤ 20           | 1.12           | 2.22           | 1.07           | startup |
+| ron_n_ohm (ohm)                 | ≤ 200 (own row)| 38.2           | 157.9          | 25.9           | chop_in |
+
+The gain at 5 kHz misses 90 V/V at slow_cold. Calibration stopped at code 3
+where code 4 lies nearest zero phase, and the 5 kHz droop of the band-pass
+sidebands and the output low-pass takes the rest. The row stays on the
+pending list until the corners are closed. The stretch rows of 10 uV offset
+and 25 nV/rtHz noise are printed by the same runs. The offset stretch is met
+at every corner, and the noise stretch at none. The demodulator row is the
+project's own: the demodulator alone, with no input, under mismatch. The
+rows on t0_gain_dm and ron_n_ohm are the project's own too, from the design
+review. The whole `signoff run` in .ci/run gave the same figures on every
+row that it judges as the single-bench runs, and the offset bench's gain_cal
+and cal_code at typical come from that run.
+
+## 4 Use
+
+The project needs ngspice 45 with d_cosim, Verilator, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command of this workplace. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list (signoff/pending).
+
+The chain at typical is run and its figures printed by:
+
+```
+make chain
+```
+
+The tests of the project's measurement scripts are run by:
+
+```
+make test
+```
+
+One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
+`make offset CORNER=fast_hot`. The check that CI makes, the tests and then
+`signoff run signoff/naichop.toml`, is run by `make ci`, and .ci/run installs
+what it needs first.
+
+## 5 Pins
 
 The analog top level `naichop` (ip/naichop.spice) has the pins below. The
 controller `naichop_ctrl` (rtl/naichop_ctrl.sv) takes CLK, RST_N, CAL_EN and
@@ -68,7 +136,7 @@ The controller's own pins are listed below.
 | CAL_EN       | input     | high: calibrate after reset; low: keep code 16                  |
 | DONE         | output    | high once calibration has finished                              |
 
-## 4 Operation
+## 6 Operation
 
 While RST_N is low the code is 16 and CAL and DONE are low. After release
 with CAL_EN high, CAL rises and each bit from T4 down to T0 is tried for
@@ -82,88 +150,28 @@ pulsed again after a change of 10 C or more, because the band-pass resistors
 move the centre frequency by about 0.05 %/C and the worst tuned case then
 falls below 90 V/V.
 
-## 5 Results
-
-The figures below were printed by `signoff sim` on the schematic, with
-junction areas and estimated wire loads, at the corner named. Each row gives
-the bench that made the figure. Rows of the offset and demod benches list
-the smallest and largest of five fixed-seed mismatch samples.
-
-| Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
-|---------------------------------|----------------|----------------|----------------|----------------|---------|
-| fullscale_error_pct (%)         | ≤ 10           | 1.03           | 4.34           | 0.60           | chain   |
-| gain_dc (V/V)                   | 90 to 110      | 100.81         | 96.00          | 99.50          | chain   |
-| gain_5k (V/V)                   | 90 to 110      | 98.56          | **89.66**      | 97.34          | chain   |
-| idd_ua (uA)                     | ≤ 400, typical | 335.98         | 284.77         | 394.54         | chain   |
-| cal_time_us (us)                | ≤ 200          | 162.5          | 162.5          | 162.5          | chain   |
-| cal_code, ac_code               |                | 12, 12         | 3, 4           | 23, 23         | chain   |
-| code_error_lsb (LSB)            | -1 to 1        | 0              | -1             | 0              | chain   |
-| q_ripple_lsb (LSB)              |                | 0.160          | 0.181          | 0.233          | chain   |
-| bp_q                            |                | 5.03           | 5.07           | 4.95           | chain   |
-| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | -0.54 to 1.86  | -1.99 to 1.76  | offset  |
-| vos_precal_uv (uV)              |                | -0.88 to 4.42  | -18.85 to 10.48 | -5.84 to 4.47  | offset  |
-| gain_precal (V/V)               |                | 48.5 to 52.7   | 6.59 to 7.82   | 34.5 to 35.6   | offset  |
-| gain_cal (V/V)                  |                | GCTT           | 93.3 to 100.2  | 94.1 to 99.5   | offset  |
-| cal_code                        |                | CCTT           | 3 to 4         | 22 to 23       | offset  |
-| vos_out_mv (mV)                 | ±0.5 (design)  | -0.039 to 0.145 | -0.035 to 0.100 | -0.050 to 0.204 | demod   |
-| en_250k_nv (nV/rtHz)            | ≤ 40           | 31.30          | 28.55          | 32.87          | noise   |
-| pm_gain_dm_deg (deg)            | ≥ 50           | 67.0           | 64.9           | 69.6           | loops   |
-| pm_gain_cm_deg (deg)            | ≥ 50           | 62.0           | 63.7           | 61.1           | loops   |
-| pm_filter_deg (deg)             | ≥ 50           | 52.3           | 58.1           | 62.2           | loops   |
-| t0_gain_dm                      | ≥ 14 (design)  | 19.2           | 23.6           | 15.5           | loops   |
-| settle_us (us)                  | ≤ 20           | 1.12           | 2.22           | 1.07           | startup |
-| ron_n_ohm (ohm)                 | ≤ 200 (design) | 38.2           | 157.9          | 25.9           | chop_in |
-
-The gain at 5 kHz misses 90 V/V at slow_cold. Calibration stopped at code 3
-where code 4 lies nearest zero phase, and the 5 kHz droop of the band-pass
-sidebands and the output low-pass takes the rest. The row stays on the
-pending list until the corners are closed. The stretch rows of 10 uV offset
-and 25 nV/rtHz noise are printed by the same runs. The offset stretch is met
-at every corner, and the noise stretch at none. The demodulator row is the
-project's own: the demodulator alone, with no input, under mismatch.
-
-## 6 Simulation cost
+## 7 Simulation cost
 
 Each bench runs one ngspice thread. The time of each run below was read from
-its run folder (command file written to log closed) in the runs of section 5,
-so it is wall time of one thread and close to its CPU time.
+its run folder (from the command file to the closed log) in the whole
+`signoff run` that .ci/run made on a clean clone on eight cores, so it is the
+wall time of one thread with the machine full, close to its CPU time. Mismatch
+benches give the range over their five samples.
 
-| Bench   | Simulated | typical | slow_cold | fast_hot |
-|---------|-----------|---------|-----------|----------|
-| chain   | 530 us    | CHTT s  | CHSC s    | CHFH s   |
-| offset  | 440 us    | OFTT s  | OFSC s    | OFFH s   |
-| noise   | .noise    | 17 s    | 20 s      | 17 s     |
-| startup | 40 us     | 22 s    | 16 s      | 20 s     |
-| loops   | .ac       | 2 s     | 2 s       | 2 s      |
-| chop_in | .op       | 0.3 s   | 0.3 s     | 0.3 s    |
+| Bench   | Simulated | typical      | slow_cold    | fast_hot     |
+|---------|-----------|--------------|--------------|--------------|
+| chain   | 530 us    | 812 s        | 861 s        | 827 s        |
+| offset  | 440 us    | 508 to 537 s | 423 to 472 s | 423 to 454 s |
+| demod   | 140 us    | 13 to 18 s   | 15 to 18 s   | 12 to 16 s   |
+| noise   | .noise    | 18 s         | 24 s         | 21 s         |
+| startup | 40 us     | 28 s         | 41 s         | 25 s         |
+| loops   | .ac       | 4 s          | 3 s          | 3 s          |
+| chop_in | .op       | under 1 s    | under 1 s    | under 1 s    |
 
-The typical chain costs CHRATE CPU s per simulated microsecond, measured by
-`/usr/bin/time` around `signoff sim` of the chain alone. A whole `signoff
-run` with fifteen offset samples needs about TOTAL CPU hours.
-
-## 7 Use
-
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command of this workplace. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the pending list (signoff/pending).
-
-The chain at typical is run and its figures printed by:
-
-```
-make chain
-```
-
-The tests of the project's measurement scripts are run by:
-
-```
-make test
-```
-
-One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
-`make offset CORNER=fast_hot`. The check that CI makes, the tests and then
-`signoff run signoff/naichop.toml`, is run by `make ci`, and .ci/run installs
-what it needs first.
+The typical chain alone cost 712.6 CPU s, 1.34 CPU s per simulated
+microsecond, measured by `/usr/bin/time` around `signoff sim` of that bench.
+The runs above add up to about 2.7 CPU hours, and the spec check of that
+`signoff run` took 1436 s of wall time.
 
 ## 8 Deviations and open items
 
