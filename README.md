@@ -160,18 +160,18 @@ benches give the range over their five samples.
 
 | Bench   | Simulated | typical      | slow_cold    | fast_hot     |
 |---------|-----------|--------------|--------------|--------------|
-| chain   | 530 us    | 812 s        | 861 s        | 827 s        |
-| offset  | 440 us    | 508 to 537 s | 423 to 472 s | 423 to 454 s |
-| demod   | 140 us    | 13 to 18 s   | 15 to 18 s   | 12 to 16 s   |
-| noise   | .noise    | 18 s         | 24 s         | 21 s         |
-| startup | 40 us     | 28 s         | 41 s         | 25 s         |
-| loops   | .ac       | 4 s          | 3 s          | 3 s          |
+| chain   | 530 us    | 727 s        | 722 s        | 778 s        |
+| offset  | 440 us    | 437 to 461 s | 459 to 483 s | 449 to 497 s |
+| demod   | 140 us    | 13 to 19 s   | 16 to 21 s   | 18 to 21 s   |
+| noise   | .noise    | 21 s         | 28 s         | 24 s         |
+| startup | 40 us     | 32 s         | 24 s         | 25 s         |
+| loops   | .ac       | 3 s          | 4 s          | 3 s          |
 | chop_in | .op       | under 1 s    | under 1 s    | under 1 s    |
 
 The typical chain alone cost 712.6 CPU s, 1.34 CPU s per simulated
 microsecond, measured by `/usr/bin/time` around `signoff sim` of that bench.
 The runs above add up to about 2.7 CPU hours, and the spec check of that
-`signoff run` took 1436 s of wall time.
+`signoff run` took 1398 s of wall time.
 
 ## 8 Deviations and open items
 
