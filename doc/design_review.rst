@@ -142,10 +142,12 @@ exists and what it has shown. Section 2 gives the runs.
 2 Runs
 ======
 
-The status column above comes from `signoff sim` runs of the schematic, with
-junction areas and estimated wire loads, at typical, slow_cold and fast_hot;
-their figures stand in the README's table of results. What they showed, case
-by case:
+The status column above comes from the whole `signoff run` that .ci/run
+made on a clean clone of commit ab8a7bd, on the schematic with junction areas
+and estimated wire loads, at typical, slow_cold and fast_hot; its figures
+stand in the README's table of results. The CPU cost of D9 comes from a
+single `signoff sim` of the chain at typical under /usr/bin/time. What the
+runs showed, case by case:
 
 - D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 100.81, 96.00 and 99.50 V/V.
   Met.
@@ -158,7 +160,8 @@ by case:
   low has not been run.
 - D6: ron_n_ohm 157.9 ohm at slow_cold, under 200.
 - D7: settle_us 1.12, 2.22 and 1.07 us.
-- D8 and R1: vos_uv within -1.99 to 1.86 uV over fifteen samples;
+- D8 and R1: vos_uv within -1.99 to 1.86 uV over fifteen samples (the
+  spike budget itself is not measured apart);
   demodulator output offset within -0.050 to 0.204 mV.
 - D9: the typical chain costs 1.34 CPU s per simulated microsecond; the
   README gives the cost of every bench.

@@ -89,7 +89,8 @@ the block testbenches at the corner named; chain notes from the whole circuit.
 1. The gain at 5 kHz was 89.66 V/V at slow_cold in the chain run of the
    schematic, against 90 to 110. The search stopped at code 3 where the
    bank's phase sweep puts zero phase nearest code 4, a miss of one LSB that
-   the code row allows, and the droop at 5 kHz of the band-pass sidebands
-   and the output low-pass takes the rest (gain_dc is 96.00 V/V there).
-   The cause of the low decision at the boundary is not found yet. The row
-   stays on the pending list until the slow and fast corners are closed.
+   the code row allows, and the gain falls 6.6 % from DC (96.00 V/V) to
+   5 kHz, against 2.2 % at typical. How much of the miss each of the two
+   causes carries, and why the decision at the boundary falls low, is not
+   found yet. The row stays on the pending list until the slow and fast
+   corners are closed; no fix has been tried.

@@ -42,10 +42,13 @@ The blocks are connected as shown below.
 
 ## 3 Results
 
-The figures below were printed by `signoff sim` on the schematic, with
-junction areas and estimated wire loads, at the corner named. Each row gives
-the bench that made the figure. Rows of the offset and demod benches list
-the smallest and largest of five fixed-seed mismatch samples.
+Every figure below was printed, at the corner named, by the whole `signoff
+run` that .ci/run made on a clean clone of commit ab8a7bd (2026-12-25), on
+the schematic with junction areas and estimated wire loads; none comes from
+an extracted layout or from the model. Single-bench `signoff sim` runs of the
+same circuits printed the same values. Each row gives the bench that made the
+figure. Rows of the offset and demod benches list the smallest and largest
+of five fixed-seed mismatch samples.
 
 | Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
 |---------------------------------|----------------|----------------|----------------|----------------|---------|
@@ -80,9 +83,7 @@ and 25 nV/rtHz noise are printed by the same runs. The offset stretch is met
 at every corner, and the noise stretch at none. The demodulator row is the
 project's own: the demodulator alone, with no input, under mismatch. The
 rows on t0_gain_dm and ron_n_ohm are the project's own too, from the design
-review. The whole `signoff run` in .ci/run gave the same figures on every
-row that it judges as the single-bench runs, and the offset bench's gain_cal
-and cal_code at typical come from that run.
+review.
 
 ## 4 Use
 
@@ -146,9 +147,11 @@ is kept when CMP is high. After the fifth decision (160 us) CAL falls, the
 half-LSB units turn on and DONE rises.
 
 The tuning holds for the temperature at which it was made. RST_N must be
-pulsed again after a change of 10 C or more, because the band-pass resistors
-move the centre frequency by about 0.05 %/C and the worst tuned case then
-falls below 90 V/V.
+pulsed again after a change of 10 C or more. This rule comes from analysis,
+not from a run: the band-pass resistors move the centre frequency by about
+0.05 %/C, and from the worst tuned gain of the gain budget, about 92 V/V,
+a detuning of 10 C takes the gain below 90 V/V. The run that calibrates at one temperature and measures
+at another is not built yet.
 
 ## 7 Simulation cost
 
@@ -183,11 +186,14 @@ The design departs from its plan in the points below.
 - The band-pass damping is a resistor across node 1 instead of a damping
   transconductor.
 - The band-pass transconductors reach gm·R of about 7.7 to 8.9, short of the
-  planned 10. Each resistor was sized to the simulated transconductance
-  instead.
-- The input noise of 31 nV/rtHz at typical meets the row of 40 but not the
-  stretch of 25, which needs R1 of 12 kohm or less.
+  planned 10, in block runs of the schematic made while the band-pass was
+  designed; that block bench is not kept in benches/. Each resistor was
+  sized to the simulated transconductance instead.
+- The input noise meets the row of 40 nV/rtHz but not the stretch of 25 at
+  any corner (28.5 to 32.9 nV/rtHz in the run of section 3). No attempt at
+  the stretch has been made yet.
 
 The layout of the core, the Python model, the logic bench and reset test,
-the flow of the controller, the planted faults and the full datasheet are not
-built yet. They stand on the pending list with every row that fails.
+the flow of the controller, the planted faults, the full datasheet, the runs
+at the crossings and the f0 extremes, and the temperature run are not built
+yet. They stand on the pending list with every row that fails.
