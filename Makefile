@@ -2,13 +2,20 @@
 # Makefile  build, benches and checks of naichop
 # ----------------------------------------------------------------------------
 
+SHELL        := /bin/bash
+.SHELLFLAGS  := -o pipefail -c
+
 CONFIG  := signoff/naichop.toml
+CORE    := signoff/naichop_core.toml
 CORNER  ?= typical
-BENCHES := chain offset noise loops startup chop_in demod
+BENCHES := chain offset noise loops startup chop_in demod bandpass
 RTL     := rtl/naichop_wrap.v rtl/naichop_ctrl.sv
 LIB     := build/rtl/naichop_wrap.so
+DRAWN   := chop_in gain_stage
+GDS     := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl test signoff ci clean $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings temperature mismatch $(BENCHES)
 
 all: rtl
 
@@ -23,18 +30,69 @@ $(LIB): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -f $(LIB) || { cat build/rtl/vlnggen.log; exit 1; }
 
+# drawn core
+# Each script draws one cell from the kit's generators and writes its GDS
+# into the current folder.
+layout: $(GDS) $(DRAWN:%=build/layout/%.sim.spice)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# Magic's extraction with parallel fingers merged, simulated by the benches
+build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract $(CORE) $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # one bench at one corner: make chain CORNER=slow_cold
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+core_loops: layout
+	signoff sim $(CORE) $@ --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff lock
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-ci: rtl test signoff
+ci: rtl layout test signoff
 
 clean:
 	rm -rf build
+
+# layout pictures for the documents, rendered by KLayout's Python
+layout-images: layout
+	$(PYTHON_EXE) doc/img/render_layout.py $(DRAWN)
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS      := ss_cold_passives_low ff_hot_low_supply ff_hot_passives_high
+CROSS_BENCHES  := chop_in loops startup bandpass demod noise
+MISMATCH_RUNS  := 20
+
+# short benches at the crossings, then the chain at both f0 extremes
+crossings: rtl layout
+	mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.log \
+			|| echo "crossings: $$bench at $$corner did not run" | tee -a build/crossings/failed.log; \
+	done; done
+	signoff sim crossings/f0_lowest.toml chain --corner f0_lowest | tee build/crossings/chain.f0_lowest.log & \
+	signoff sim crossings/f0_highest.toml chain --corner f0_highest | tee build/crossings/chain.f0_highest.log; \
+	wait
+
+# calibration at one temperature, gain and offset 10 C away
+temperature: rtl layout
+	python3 benches/temperature.py | tee build/temperature.log
+
+# offset bench on more fixed-seed samples at the corner of widest spread
+mismatch: rtl layout
+	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log

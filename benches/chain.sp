@@ -19,7 +19,7 @@ VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd})
 VEN  CAL_EN 0 {vdd}
 
 * amplifier
-XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE CMP VDD 0 naichop
+XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 * bank phase sweep copy
 * A second gain stage and band-pass, with their own bias, driven at the gain
@@ -45,7 +45,7 @@ RL24  IB24 0 60k
 
 .control
 set num_threads=1
-save time v(vdd) v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0) i(vdd) v(a2p) v(a2n) v(n2p) v(n2n)
+save time v(vdd) v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.n1p) v(xdut.n1n) v(pq) v(dump) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0) i(vdd) v(a2p) v(a2n) v(n2p) v(n2n)
 tran 10n 530u 0 20n
 
 let vddval = mean(v(vdd))
@@ -57,10 +57,10 @@ let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 
 * waveforms for the post script
-linearize v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0)
+linearize v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.n1p) v(xdut.n1n) v(pq) v(dump) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_tran.dat v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata chain_tran.dat v(rst_n) v(outp) v(outn) v(xdut.qp) v(xdut.qn) v(xdut.n1p) v(xdut.n1n) v(pq) v(dump) v(strobe) v(done) v(cal) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 * bank phase at 250 kHz, every code
 * Loop state lives in shell variables, because every ac run opens a new plot.

@@ -19,7 +19,41 @@ SINE_STOP = 530e-6
 SINE_MV = 2.5
 SINE_HZ = 5e3
 CHOP_PERIOD = 4e-6
+WINDOW_PERIODS = 2
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
+
+
+def quadrature_margins(data, time, q, strobes, vdd):
+    """Settling and dump residue of the quadrature reading at each strobe, worst of the five, in LSB.
+
+    Node 1 is demodulated by PQ over whole chop periods; over the integration
+    window its reading is compared with the value that the period means
+    extrapolate to. The residue is QP-QN when the window opens.
+    """
+    node = measure.column(data, "v(xdut.n1p)") - measure.column(data, "v(xdut.n1n)")
+    pq = measure.column(data, "v(pq)")
+    dump = measure.column(data, "v(dump)")
+    windows, residuals, readings, residues = [], [], [], []
+    for number, at in enumerate(strobes, start=1):
+        means = measure.demodulated_means(time, node, pq, vdd / 2, at, CHOP_PERIOD, WINDOW_PERIODS + 1)
+        window = float(np.mean(means[-WINDOW_PERIODS:]))
+        windows.append(window)
+        residuals.append(window - measure.settled_value(means))
+        readings.append(float(np.interp(at, time, q)))
+        opened = measure.crossing(time, dump, vdd / 2, "fall", number=number)
+        if not at - WINDOW_PERIODS * CHOP_PERIOD - 0.1e-6 < opened < at:
+            raise measure.MeasureError(f"DUMP fell at {opened * 1e6:.2f} us, outside the window of strobe {number}")
+        residues.append(float(np.interp(opened, time, q)))
+
+    # The last two trial codes always differ by one LSB.
+    node_lsb = abs(windows[-1] - windows[-2])
+    reading_lsb = abs(readings[-1] - readings[-2])
+    if node_lsb <= 0 or reading_lsb <= 0:
+        raise measure.MeasureError("the last two quadrature readings are equal, so there is no LSB")
+    return {
+        "q_settle_lsb": abs(measure.worst(residuals)) / node_lsb,
+        "q_dump_lsb": abs(measure.worst(residues)) / reading_lsb,
+    }
 
 
 def figures(folder, vdd):
@@ -50,12 +84,10 @@ def figures(folder, vdd):
     amplitude, _ = measure.sine_fit(time, out, SINE_HZ, SINE_START, SINE_STOP)
     result["gain_5k"] = amplitude / (SINE_MV * 1e-3)
 
-    # quadrature ripple at the strobes of the search
+    # quadrature reading at the strobes of the search
     strobe = measure.column(data, "v(strobe)")
     strobes = [measure.crossing(time, strobe, vdd / 2, "rise", number=k) for k in range(1, 6)]
-    last_means = [measure.window_mean(time, q, at - CHOP_PERIOD, at) for at in strobes[-2:]]
-    lsb = abs(last_means[1] - last_means[0])
-    result["q_ripple_lsb"] = abs(measure.ripple_lsb(time, q, strobes, lsb, CHOP_PERIOD))
+    result.update(quadrature_margins(data, time, q, strobes, vdd))
 
     # band-pass Q at the code nearest zero phase
     sweep = measure.read_wrdata(os.path.join(folder, "chain_bp.dat"))

@@ -18,10 +18,10 @@ EN1  N1 0 VDD 0 0.57
 * chop phase through the product's drivers, 2 ns edges from the source;
 * the other logic inputs are held low
 VPH  PH 0 pulse(0 {vdd} 1u 2n 2n 1.998u 4u)
-XDRV PH 0 0 0 0 0 0 0 0
-+    SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB VDD 0 drivers
+XDRV PH 0 0 0 0 0 0 0 0 0
++    SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB DMP VDD 0 drivers
 
-XDUT N1 N1 OUTP OUTN PHD PHDB VCM IB3 DCI DCI VDD 0 demod
+XDUT N1 N1 OUTP OUTN CT PHD PHDB VCM IB3 DCI DCI VDD 0 demod
 * the top level's wire estimate to the pad ring and the 1 pF output load
 CWOP OUTP 0 30f
 CWON OUTN 0 30f

@@ -14,8 +14,13 @@ VGSIN  GSSRC 0 {vdd/2}
 RGSP   GSSRC GSINP 500
 RGSN   GSSRC GSINN 500
 XGS    GSINP GSINN GSOUTP GSOUTN GSFBP GSFBN GSVCM GSIB GSCMO GSCMI GSVDD 0 gain_stage
-CGSP   GSOUTP 0 100f    $ band-pass input and wire, estimate
-CGSN   GSOUTN 0 100f
+* load: the band-pass at mid code and the wire to it
+CGSP   GSOUTP 0 20f     $ estimate, as in the amplifier
+CGSN   GSOUTN 0 20f
+IGSIB2 GSVDD GSIB2 10u
+VGST4  GST4 0 {vdd}
+VGSLO  GSLO 0 0
+XGSBP  GSOUTP GSOUTN GSN1P GSN1N GST4 GSLO GSLO GSLO GSLO GST4 GSVCM GSIB2 GSC1 GSC1 GSC2 GSC2 GSVDD 0 bandpass
 VGSDP  GSFBP GSOUTP dc 0 ac 0
 VGSDN  GSFBN GSOUTN dc 0 ac 0
 IGSDP  0 GSOUTP dc 0 ac 0
@@ -34,8 +39,15 @@ VBPIP  BPINP 0 {vdd/2}
 VBPIN  BPINN 0 {vdd/2}
 VBPHI  BPHI 0 {vdd}
 XBP    BPINP BPINN BPOUTP BPOUTN 0 0 0 0 0 BPHI BPVCM BPIB BPC1O BPC1I BPC2O BPC2I BPVDD 0 bandpass
-CBPP   BPOUTP 0 40f     $ demodulator inputs and wire, estimate
+* load: both demodulators and the wire to them
+CBPP   BPOUTP 0 40f     $ estimate, as in the amplifier
 CBPN   BPOUTN 0 40f
+IBPIB3 BPVDD BPIB3 10u
+IBPIB4 BPVDD BPIB4 10u
+XBPDI  BPOUTP BPOUTN BPIP BPIN BPCTI BPHI 0 BPVCM BPIB3 BPDCI BPDCI BPVDD 0 demod
+XBPDQ  BPOUTP BPOUTN BPQP BPQN BPHI 0 BPHI BPVCM BPIB4 BPDCQ BPDCQ BPVDD 0 demod_q
+CBPIP  BPIP 0 1p
+CBPIN  BPIN 0 1p
 VBPJ1  BPC1I BPC1O dc 0 ac 0
 IBPJ1  0 BPC1I dc 0 ac 0
 VBPJ2  BPC2I BPC2O dc 0 ac 0
@@ -52,11 +64,32 @@ VDMIP  DMINP 0 1.0
 VDMIN  DMINN 0 1.0
 VDMPH  DMPH 0 {vdd}
 VDMPB  DMPHB 0 0
-XDM    DMINP DMINN DMOUTP DMOUTN DMPH DMPHB DMVCM DMIB DMCMO DMCMI DMVDD 0 demod
-CDMP   DMOUTP 0 1p      $ output pad load
-CDMN   DMOUTN 0 1p
+XDM    DMINP DMINN DMOUTP DMOUTN DMCT DMPH DMPHB DMVCM DMIB DMCMO DMCMI DMVDD 0 demod
+CDMP   DMOUTP 0 1.03p   $ output load and the wire to the pad ring
+CDMN   DMOUTN 0 1.03p
 VDMJ   DMCMI DMCMO dc 0 ac 0
 IDMJ   0 DMCMO dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Quadrature demodulator common-mode loop, integrating
+* ----------------------------------------------------------------------------
+
+VDQDD  DQVDD 0 {vdd}
+VDQCM  DQVCM 0 {vdd/2}
+IDQIB  DQVDD DQIB 10u
+VDQIP  DQINP 0 1.0
+VDQIN  DQINN 0 1.0
+VDQPH  DQPH 0 {vdd}
+VDQPB  DQPHB 0 0
+VDQDU  DQDUMP 0 0
+VDQST  DQSTB 0 0
+XDQ    DQINP DQINN DQOUTP DQOUTN DQPH DQPHB DQDUMP DQVCM DQIB DQCMO DQCMI DQVDD 0 demod_q
+* load: the comparator and the wire to it
+CDQP   DQOUTP 0 20f     $ estimate, as in the amplifier
+CDQN   DQOUTN 0 20f
+XDQC   DQOUTN DQOUTP DQSTB DQCMP DQCMPB DQVDD 0 comparator
+VDQJ   DQCMI DQCMO dc 0 ac 0
+IDQJ   0 DQCMO dc 0 ac 0
 
 .control
 set num_threads=1
@@ -170,9 +203,30 @@ meas ac fc when tmag=1 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
 echo "pm_demod_cm_deg = $&pm"
+set pm_dm_i = "$&pm"
+
+* quadrature demodulator
+alter @vdqj[acmag] = 1
+ac dec 20 1k 1g
+set pv = $curplot
+let tv = -v(dqcmo)/v(dqcmi)
+alter @vdqj[acmag] = 0
+alter @idqj[acmag] = 1
+ac dec 20 1k 1g
+alter @idqj[acmag] = 0
+let il = -i(vdqj)
+let ti = (1 - il)/il
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_demod_q_cm_deg = $&pm"
 
 * worst amplifier loop of the filter cells
-let pm_filter_deg = min(min(pm, $pm_bp1), $pm_bp2)
+let pm_filter_deg = min(min(min(pm, $pm_dm_i), $pm_bp1), $pm_bp2)
 echo "pm_filter_deg = $&pm_filter_deg"
 .endc
 .end

@@ -179,12 +179,26 @@ def band_q(frequency, magnitude):
     return float(frequency[peak] / (high - low))
 
 
-def ripple_lsb(time, q, strobes, lsb, period):
-    """Largest deviation of q at a strobe from its mean over the chop period before it, in LSB."""
-    if lsb <= 0:
-        raise MeasureError("the LSB step of the quadrature output is not positive")
-    deviations = []
-    for at in strobes:
-        mean = window_mean(time, q, at - period, at)
-        deviations.append((float(np.interp(at, time, q)) - mean) / lsb)
-    return worst(deviations)
+def demodulated_means(time, node, reference, level, stop, period, count):
+    """Means of node times the sign of (reference - level) over whole periods ending at stop, oldest first."""
+    sign = np.where(reference > level, 1.0, -1.0)
+    product = node * sign
+    return [window_mean(time, product, stop - (count - k) * period, stop - (count - k - 1) * period)
+            for k in range(count)]
+
+
+def settled_value(means):
+    """Limit of a settling sequence of period means, from its last three (Aitken's extrapolation).
+
+    Where the last three do not decay as one exponential (ratio outside 0 to 1),
+    the last mean is taken as settled.
+    """
+    if len(means) < 3:
+        raise MeasureError("three period means are needed to extrapolate")
+    first, second, last = means[-3:]
+    if first == second:
+        return last
+    ratio = (last - second) / (second - first)
+    if not 0 < ratio < 1:
+        return last
+    return last + (last - second) * ratio / (1 - ratio)

@@ -28,13 +28,14 @@ VPH  PH  0 {vdd}
 VPQ  PQ  0 0
 VCAL CAL 0 0
 VSTB STROBE 0 0
+VDMP DUMP 0 {vdd}
 VT4  T4  0 0
 VT3  T3  0 0
 VT2  T2  0 0
 VT1  T1  0 0
 VT0  T0  0 0
 
-XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE CMP VDD 0 naichop
+XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd} 316u {vdd} 316.01u 0 318u 0 318.01u {vdd})
 VEN  CAL_EN 0 pwl(0 {vdd} 316u {vdd} 316.01u 0)
 
-XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE CMP VDD 0 naichop
+XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 VRST RST_N  0 0
 VEN  CAL_EN 0 {vdd}
 
-XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE CMP VDD 0 naichop
+XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1

@@ -11,9 +11,13 @@ naichop design review
 
 Findings D1 to D11 come from the design review of the plan, made before any
 design work. Cases R1 to R4 come from a second reading of the plan and the
-specification, made without simulation. Each row gives the failing case, its
-severity, the fix and the test or run that covers it, with whether that test
-exists and what it has shown. Section 2 gives the runs.
+specification, made without simulation. Cases S1 to S3 come from reading the
+netlists, benches and waveforms of the first whole circuit, and cases V1 to
+V5 from a review of the plan for the drawn core, the model, the logic and the
+datasheet. Cases Q1 to Q3 come from the review of the integrate-and-dump
+quadrature reading (section 3), made before it was built. Each row gives the
+failing case, its severity, the fix and the test or run that covers it, with
+whether that test exists and what it has shown. Section 2 gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +143,104 @@ exists and what it has shown. Section 2 gives the runs.
        gain found there.
      - offset.vos_uv (with offset.gain_cal printed); reader tests.
 
+   * - S1
+     - At slow_cold the search tried code 4 while the filtered quadrature
+       output was still falling from the previous step (242 mV to 6 mV over
+       the step, -3 mV after the strobe), dropped the bit and ended at code 3
+       against zero phase nearest code 4; gain_5k was 89.66 V/V.
+     - Breaks gain_5k at slow_cold.
+     - Measured first: after a code step at slow_cold the node-1 quadrature
+       phasor settles with about 5.6 us (the band-pass envelope) and the
+       quadrature output with about 7 us more (its RC low-pass, slower than
+       planned because res and cap are high), leaving 4 % of the step at the
+       strobe. The quadrature demodulator now integrates its output current
+       over the last two chop periods of each step and is dumped otherwise
+       (controller output DUMP), so the slow low-pass is gone and the 500 kHz
+       ripple integrates to zero.
+     - The project's rows q_settle (0.15 LSB) and q_dump (0.05 LSB) from the
+       chain, code_error_lsb and the gain rows at every CI corner; loops
+       prints the variant's common-mode loop (pm_demod_q_cm_deg).
+   * - S2
+     - The loops bench loaded the gain stage with 100 fF, about a third of
+       the band-pass input pair.
+     - Could hide a missed phase margin.
+     - Every loop of loops.sp and core_loops.sp is loaded by its real next
+       stage: the gain stage by a band-pass instance and 20 fF of wire, the
+       band-pass by both demodulators and 40 fF, the in-phase demodulator by
+       the 1 pF output load and its wire, the quadrature one by the
+       comparator and 20 fF.
+     - loops at every CI corner and at the crossings; core_loops on the
+       extracted gain stage.
+   * - S3
+     - The band-pass gm·R figures of the datasheet came from a bench that was
+       not kept.
+     - A figure without a run.
+     - benches/bandpass.sp prints f0 at codes 0, 16 and 31, Q, the peak
+       gain and Gm·R of each transconductor (the share of its input across
+       its degeneration).
+     - The project's row bandpass_q (4.5 to 5.5) at every CI corner; the same
+       bench at the crossings and f0 extremes.
+   * - V1
+     - The first directions for S1 (clear the filter, or a faster RC) left
+       the band-pass envelope or doubled the ripple at the strobe.
+     - A fix that does not fix.
+     - The step response was measured first, and a two-pole low-pass with the
+       same ripple attenuation was tried in a block run: settling improved to
+       1.5 % but the ripple zero moved to 90 degrees and the strobe read
+       0.28 LSB of ripple, so it was dropped for the integrate-and-dump.
+     - As S1.
+   * - V2
+     - Once a block has a layout key, a patch to its SPICE alone changes only
+       what LVS compares, and a symmetric slip moves no figure.
+     - A planted fault that cannot be caught.
+     - The circuit fault is planted in the band-pass, which stays schematic,
+       and moves bandpass.bp_q from 5.0 to 3.6 at typical. The layout fault
+       is a patch to the modulator's script.
+     - The [[fault]] entries of both configurations.
+   * - V3
+     - model_gain cannot catch a slip that the model also sees.
+     - A model fault that cannot be caught.
+     - A row of the project's own on the model's absolute gain.
+     - Not built yet; the model is later work.
+   * - V4
+     - The model bench and its fault leave little CPU time for extraction.
+     - CI over its time.
+     - Parallel fingers of the extracted cells are merged into one device for
+       the benches, which cut a 30 us whole-circuit probe from 50.7 s to
+       36.8 s; the CPU seconds of every bench are in the
+       README.
+     - The whole CI run (README, section 7).
+   * - V5
+     - A temperature run 10 C below slow_cold leaves the range, and one run
+       shows only its own detuning.
+     - A rule from a lucky case.
+     - Runs stay inside -40 to 85 C, and the rule takes the measured phase
+       change per kelvin against the worst detuning the search can leave.
+     - make temperature (section 2).
+   * - Q1
+     - With a W 2 dump switch the pfet is off at mid-rail at slow_cold and
+       the nfet measures 14 to 69 kohm, so the commutated current leaves 0.1
+       to 0.3 LSB across the outputs when the window opens, always of one
+       sign.
+     - Breaks code_error_lsb and the gain rows.
+     - An nfet_01v8_lvt W 8 alone (about 3 kohm there).
+     - The project's row q_dump (0.05 LSB) from the chain at every CI corner.
+   * - Q2
+     - Four times the load resistance puts about 0.45 pF of resistor
+       capacitance on the common-mode sense tap, a pole near 200 kHz, below
+       the loop's crossover.
+     - Breaks the stability row.
+     - 2 pF MIMs from each output to the tap, and the floating MIM reduced so
+       the integrator keeps about 9.4 pF a side.
+     - loops.pm_demod_q_cm_deg, inside pm_filter, at every CI corner.
+   * - Q3
+     - The settling error was budgeted at the strobe instant; averaged over
+       the window with the leak it is 0.8 to 1.4 % of the step, up to
+       0.09 LSB after an 8 LSB step.
+     - The budget was optimistic.
+     - The row q_settle is set at 0.15 LSB from the corrected figure.
+     - chain.q_settle_lsb at every CI corner.
+
 2 Runs
 ======
 
@@ -171,3 +273,19 @@ runs showed, case by case:
 - R2: not built; on the pending list.
 - R3: with the bridge at -5 mV through calibration, cal_code equals ac_code
   at typical and fast_hot, one LSB low at slow_cold.
+
+3 Review of the integrate-and-dump quadrature reading
+=====================================================
+
+The change that mends S1 adds a signal between blocks (DUMP) and a new
+sequence in each search step, so it was reviewed before it was built. The
+reviewer had the specification and a description of the change with the
+measured step response, and nothing else of the project. The review was made
+with hand calculations, a behavioural model of the integration window and
+ngspice operating points of the kit's switch and resistor devices; no
+demodulator, loop or comparator was simulated in it. It found Q1 to Q3 and
+found sound the DUMP timing (window of exactly 8 us from the falling clock
+edge eight clocks before the strobe, DUMP high again one clock after it, high
+through reset, with CAL_EN low and after DONE), ripple cancellation over
+whole chop periods, recovery from a saturated integrator within the dump,
+charge injection and kickback, and the in-phase path, which is unchanged.

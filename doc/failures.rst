@@ -87,10 +87,33 @@ the block testbenches at the corner named; chain notes from the whole circuit.
 ===============
 
 1. The gain at 5 kHz was 89.66 V/V at slow_cold in the chain run of the
-   schematic, against 90 to 110. The search stopped at code 3 where the
-   bank's phase sweep puts zero phase nearest code 4, a miss of one LSB that
-   the code row allows, and the gain falls 6.6 % from DC (96.00 V/V) to
-   5 kHz, against 2.2 % at typical. How much of the miss each of the two
-   causes carries, and why the decision at the boundary falls low, is not
-   found yet. The row stays on the pending list until the slow and fast
-   corners are closed; no fix has been tried.
+   schematic, against 90 to 110, with the search ending at code 3 where zero
+   phase lies nearest code 4. A bench that steps the code from 8 to 4 at
+   slow_cold showed the node-1 quadrature phasor settling with about 5.6 us
+   and the filtered quadrature output with about 7 us more, so 4 % of the
+   step was left at the strobe. The quadrature demodulator was turned into an
+   integrate-and-dump reading over the last two chop periods of each step.
+   In single-bench chain runs of the design with the drawn cells extracted,
+   every CI corner then calibrated to the code nearest zero phase and
+   slow_cold gave 98.76 V/V at 5 kHz.
+2. A second RC section after the quadrature demodulator, with the ripple
+   attenuation of the old single pole, settled to 1.5 % in the same step
+   bench but moved the ripple's zero crossing to about 90 degrees, a rising
+   clock edge, and the strobe at 135 degrees read 0.28 LSB of ripple. It was
+   not kept.
+
+6 Drawn core
+============
+
+1. With the extracted gain stage the differential loop lost about 10 degrees
+   of phase margin (67.3 to 57.5 degrees at typical and 53.2 at slow_cold in
+   the loops bench), from about 45 fF of wiring on each output and 27 fF on
+   each summing node. It still meets 50 degrees at every CI corner; the
+   margin is thin at slow_cold.
+2. Magic extracts each finger of a generated transistor as a device of its
+   own, so the modulator and the gain stage became 120 and 150 transistors.
+   A 30 us whole-circuit probe took 50.7 s against 26.2 s on the schematic,
+   and the full chain ran 37 minutes. The benches now simulate Magic's
+   extraction with the parallel fingers merged into one device by
+   layout/merge_fingers.py, which signoff checks as the project's own
+   extraction; the same probe then took 36.8 s.

@@ -31,8 +31,8 @@ XI4 AI A2  VDD VSS drv_inv
 XI5 A2 XB  VDD VSS drv_out
 .ends drv_pair
 
-.subckt drivers PH PQ CAL T4 T3 T2 T1 T0 STROBE
-+ SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB VDD VSS
+.subckt drivers PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP
++ SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB DMP VDD VSS
 
 * phase and select inputs
 XIPH  PH   PHN  VDD VSS drv_inv
@@ -71,5 +71,9 @@ XOHA  CAL  HALF VDD VSS drv_inv
 * comparator strobe
 XBST  STROBE STN VDD VSS drv_inv
 XOST  STN    STB VDD VSS drv_inv
+
+* quadrature integrator dump
+XBDM  DUMP   DMN VDD VSS drv_inv
+XODM  DMN    DMP VDD VSS drv_inv
 
 .ends drivers

@@ -2,25 +2,25 @@
 * naichop.spice  amplifier top level, analog blocks and drivers
 * ----------------------------------------------------------------------------
 * The controller (rtl/naichop_ctrl.sv) sits outside this netlist. It drives
-* PH, PQ, CAL, T4..T0 and STROBE and reads CMP, and the benches connect it
+* PH, PQ, CAL, T4..T0, STROBE and DUMP and reads CMP, and the benches connect it
 * through d_cosim.
 
 .subckt naichop INP INN CALP CALN OUTP OUTN IBIAS
-+ PH PQ CAL T4 T3 T2 T1 T0 STROBE CMP VDD VSS
++ PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD VSS
 
 * bias
 XBIAS IBIAS VCM IB1 IB2 IB3 IB4 VDD VSS bias
 
 * switch drives
-XDRV  PH PQ CAL T4 T3 T2 T1 T0 STROBE
-+     SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB VDD VSS drivers
+XDRV  PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP
++     SBD SBDB SBX SBXB SCD SCDB SCX SCXB PHD PHDB PQD PQDB HALF BT4 BT3 BT2 BT1 BT0 STB DMP VDD VSS drivers
 
 * signal path
 XCHOP INP INN CALP CALN GIP GIN SBD SBDB SBX SBXB SCD SCDB SCX SCXB VDD VSS chop_in
 XGAIN GIP GIN GOP GON GOP GON VCM IB1 GCM GCM VDD VSS gain_stage
 XBP   GOP GON N1P N1N BT4 BT3 BT2 BT1 BT0 HALF VCM IB2 BC1 BC1 BC2 BC2 VDD VSS bandpass
-XDMI  N1P N1N OUTP OUTN PHD PHDB VCM IB3 DCI DCI VDD VSS demod
-XDMQ  N1P N1N QP QN PQD PQDB VCM IB4 DCQ DCQ VDD VSS demod
+XDMI  N1P N1N OUTP OUTN CTI PHD PHDB VCM IB3 DCI DCI VDD VSS demod
+XDMQ  N1P N1N QP QN PQD PQDB DMP VCM IB4 DCQ DCQ VDD VSS demod_q
 * CMP high keeps the trial bit. It must mean f0 above 250 kHz, where the
 * quadrature output is negative (QN above QP).
 XCMP  QN QP STB CMP CMPB VDD VSS comparator
@@ -51,5 +51,6 @@ CWPHD  PHD  VSS 20f    $ estimate
 CWPHDB PHDB VSS 20f    $ estimate
 CWPQD  PQD  VSS 20f    $ estimate
 CWPQDB PQDB VSS 20f    $ estimate
+CWDMP  DMP  VSS 20f    $ estimate
 
 .ends naichop

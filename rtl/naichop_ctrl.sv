@@ -12,6 +12,7 @@ module naichop_ctrl (
     output logic       cal,
     output logic [4:0] trim,
     output logic       strobe,
+    output logic       dump,
     output logic       done
 );
 
@@ -55,6 +56,14 @@ module naichop_ctrl (
         if (!rst_q_n)       strobe <= 1'b0;
         else if (last_edge) strobe <= 1'b1;
         else                strobe <= 1'b0;
+
+    // Quadrature integrator dump
+    // Released on the falling edge eight clocks before the strobe, so the
+    // comparator reads the quadrature current integrated over exactly two
+    // chop periods, and set again one clock after the strobe.
+    always_ff @(negedge clk or negedge rst_q_n)
+        if (!rst_q_n) dump <= 1'b1;
+        else          dump <= ~(cal & (count >= 5'd23));
 
     // Successive approximation
     logic [2:0] bit_index;

@@ -14,6 +14,8 @@ import measure  # noqa: E402
 import chain_post  # noqa: E402
 import offset_post  # noqa: E402
 import startup_post  # noqa: E402
+import held_post  # noqa: E402
+import temperature  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -157,15 +159,79 @@ def test_band_q_peak_at_edge_fails():
         measure.band_q(frequency, frequency)
 
 
-def test_ripple_lsb_sign_and_scale():
-    time = np.linspace(0, 40e-6, 40001)
-    q = 0.05 * np.sin(2 * math.pi * 250e3 * time)
-    strobes = [4.5e-6 + 4e-6 * k for k in range(5)]
-    # sin at 45 degrees: 0.0354 V, in LSB of 0.1 V
-    assert measure.ripple_lsb(time, q, strobes, 0.1, 4e-6) == pytest.approx(0.354, rel=0.01)
-    assert measure.ripple_lsb(time, -q, strobes, 0.1, 4e-6) == pytest.approx(-0.354, rel=0.01)
+def test_demodulated_means_in_phase_quadrature_and_sign():
+    time = np.linspace(0, 16e-6, 16001)
+    node = 0.3 * np.sin(2 * math.pi * 250e3 * time)
+    in_phase = np.where(np.sin(2 * math.pi * 250e3 * time) > 0, 1.8, 0.0)
+    quadrature = np.where(np.cos(2 * math.pi * 250e3 * time) > 0, 1.8, 0.0)
+    means = measure.demodulated_means(time, node, in_phase, 0.9, 16e-6, 4e-6, 3)
+    assert means == pytest.approx([0.6 / math.pi] * 3, rel=1e-3)
+    inverted = measure.demodulated_means(time, node, 1.8 - in_phase, 0.9, 16e-6, 4e-6, 3)
+    assert inverted == pytest.approx([-0.6 / math.pi] * 3, rel=1e-3)
+    assert measure.demodulated_means(time, node, quadrature, 0.9, 16e-6, 4e-6, 2) == pytest.approx([0, 0], abs=1e-3)
+
+
+def test_settled_value_extrapolates_both_signs():
+    falling = [5 + 3 * 0.5 ** n for n in range(4)]
+    rising = [5 - 3 * 0.5 ** n for n in range(4)]
+    assert measure.settled_value(falling) == pytest.approx(5.0)
+    assert measure.settled_value(rising) == pytest.approx(5.0)
+
+
+def test_settled_value_takes_last_when_not_decaying():
+    assert measure.settled_value([1.0, 2.0, 1.5]) == 1.5
+    assert measure.settled_value([1.0, 1.0, 1.2]) == 1.2
     with pytest.raises(measure.MeasureError):
-        measure.ripple_lsb(time, q, strobes, 0.0, 4e-6)
+        measure.settled_value([1.0, 2.0])
+
+
+def quadrature_record(settle_step, residue_step, tau=5.6e-6):
+    """Five search steps: node 1 quadrature levels, one step unsettled, one with a dump residue."""
+    vdd = 1.8
+    time = np.arange(0, 170e-6, 5e-9)
+    levels = [0.20, -0.10, 0.05, 0.02, -0.01]
+    pq = np.where(np.sin(2 * math.pi * 250e3 * (time - 1e-6)) >= 0, vdd, 0.0)
+    sign = np.where(pq > vdd / 2, 1.0, -1.0)
+    node = np.zeros_like(time)
+    q = np.zeros_like(time)
+    dump = np.full_like(time, vdd)
+    strobes = []
+    for k, level in enumerate(levels):
+        start = 32e-6 * k
+        step = (time >= start) & (time < start + 32e-6)
+        tail = 0.1 * np.exp(-(time - start) / tau) if k == settle_step else 0.0
+        node = np.where(step, (level + tail) * sign, node)
+        opened = start + 23.5e-6
+        strobe = start + 31.5e-6
+        strobes.append(strobe)
+        dump = np.where((time >= opened) & (time < strobe + 1e-6), 0.0, dump)
+        residue = 0.05 if k == residue_step else 0.0
+        window = (time >= opened - 1e-6) & (time < start + 32e-6)
+        q = np.where(window, residue + 2 * level * np.clip(time - opened, 0, None) / 8e-6, q)
+    data = {"v(xdut.n1p)": node / 2, "v(xdut.n1n)": -node / 2, "v(pq)": pq, "v(dump)": dump}
+    return data, time, q, strobes, vdd
+
+
+def test_quadrature_margins_known_answers():
+    data, time, q, strobes, vdd = quadrature_record(settle_step=None, residue_step=None)
+    margins = chain_post.quadrature_margins(data, time, q, strobes, vdd)
+    assert margins["q_settle_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert margins["q_dump_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+    # A 0.1 tail of 5.6 us, averaged over 23.5 to 31.5 us, in an LSB of 0.03
+    data, time, q, strobes, vdd = quadrature_record(settle_step=2, residue_step=1)
+    margins = chain_post.quadrature_margins(data, time, q, strobes, vdd)
+    tail = 0.1 * 5.6e-6 / 8e-6 * (math.exp(-23.5 / 5.6) - math.exp(-31.5 / 5.6))
+    assert margins["q_settle_lsb"] == pytest.approx(tail / 0.03, rel=0.05)
+    # 0.05 V of residue against readings that differ by 2 x 0.03 V
+    assert margins["q_dump_lsb"] == pytest.approx(0.05 / 0.06, rel=0.02)
+
+
+def test_quadrature_margins_dump_outside_window_fails():
+    data, time, q, strobes, vdd = quadrature_record(settle_step=None, residue_step=None)
+    data["v(dump)"] = np.full_like(time, vdd)
+    with pytest.raises(measure.MeasureError):
+        chain_post.quadrature_margins(data, time, q, strobes, vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -239,14 +305,21 @@ def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
     out = np.select([time < 240e-6, time < 330e-6], [np.full_like(time, low), np.full_like(time, high)],
                     0.25 * np.sin(2 * math.pi * 5e3 * time))
     q = np.zeros_like(time)
+    node = np.zeros_like(time)
     strobe = np.zeros_like(time)
+    dump = np.full_like(time, 1.8)
+    pq = np.where(np.sin(2 * math.pi * 250e3 * (time - 1e-6)) >= 0, 1.8, 0.0)
     for k in range(5):
         at = 35e-6 + 32e-6 * k
         strobe[(time > at) & (time < at + 1e-6)] = 1.8
+        dump[(time > at - 8e-6) & (time <= at + 1e-6)] = 0.0
         q[(time > at - 4e-6) & (time <= at + 1e-6)] = 0.02 * (k - 4)
-    names = ["time", "v(outp)", "v(outn)", "v(xdut.qp)", "v(xdut.qn)", "v(rst_n)", "v(done)", "v(strobe)"]
-    columns = [time, 0.9 + out / 2, 0.9 - out / 2, 0.9 + q / 2, 0.9 - q / 2,
-               np.where(time > 5e-6, 1.8, 0.0), np.where(time > 167.5e-6, 1.8, 0.0), strobe]
+        step = (time > at - 31e-6) & (time <= at + 1e-6)
+        node[step] = (0.03 * (k - 4) + 0.01) * np.where(pq[step] > 0.9, 1.0, -1.0)
+    names = ["time", "v(outp)", "v(outn)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.n1p)", "v(xdut.n1n)",
+             "v(pq)", "v(dump)", "v(rst_n)", "v(done)", "v(strobe)"]
+    columns = [time, 0.9 + out / 2, 0.9 - out / 2, 0.9 + q / 2, 0.9 - q / 2, 1.0 + node / 2, 1.0 - node / 2,
+               pq, dump, np.where(time > 5e-6, 1.8, 0.0), np.where(time > 167.5e-6, 1.8, 0.0), strobe]
     for index, name in enumerate(chain_post.BITS):
         names.append(name)
         columns.append(np.full_like(time, 1.8 * ((code >> (4 - index)) & 1)))
@@ -273,6 +346,8 @@ def test_chain_figures_known_answer(tmp_path):
     assert result["fullscale_error_pct"] == pytest.approx(2.0, rel=1e-2)
     assert result["gain_5k"] == pytest.approx(100, rel=1e-2)
     assert result["bp_q"] == pytest.approx(5.0, rel=0.02)
+    assert result["q_settle_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["q_dump_lsb"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_chain_error_takes_the_worst_side_in_either_order(tmp_path):
@@ -307,3 +382,51 @@ def test_chain_missing_phases_fail(tmp_path):
         handle.write("bankphase 0 1.0 1.0\n")
     with pytest.raises(measure.MeasureError):
         chain_post.figures(str(tmp_path), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Temperature after calibration
+# ----------------------------------------------------------------------------
+
+def test_printed_figures_reads_the_bench_line():
+    text = "chain slow_cold: idd_ua=284.7, cal_code=3, gain_dc=96..96.1\nrow gain_dc, met\n"
+    figures = temperature.printed_figures(text, "chain", "slow_cold")
+    assert figures["cal_code"] == 3
+    assert figures["gain_dc"] == pytest.approx(96.0)
+
+
+def test_printed_figures_garbled_or_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        temperature.printed_figures("chain typical: cal_code=twelve\n", "chain", "typical")
+    with pytest.raises(measure.MeasureError):
+        temperature.printed_figures("loops typical: pm=60\n", "chain", "typical")
+
+
+def test_phase_per_degree_sign_and_scale():
+    assert temperature.phase_per_degree(1.0, 6.0, 27, 37) == pytest.approx(0.5)
+    assert temperature.phase_per_degree(1.0, 6.0, 37, 27) == pytest.approx(-0.5)
+    with pytest.raises(measure.MeasureError):
+        temperature.phase_per_degree(1.0, 6.0, 27, 27)
+
+
+def test_recalibration_span_known_answer():
+    # tuned 100 V/V allows acos(sqrt(0.9)) = 18.43 degrees; 5 are used by the
+    # calibration, so 13.43 degrees at 0.5 degree per kelvin is 26.9 K
+    assert temperature.recalibration_span(100.0, 0.0, 5.0, 0.5) == pytest.approx(26.87, rel=1e-3)
+    assert temperature.recalibration_span(100.0, 0.0, 5.0, -0.5) == pytest.approx(26.87, rel=1e-3)
+    # the same run read 10 degrees off tune gives the same tuned gain
+    gain = 100.0 * math.cos(math.radians(10.0)) ** 2
+    assert temperature.recalibration_span(gain, 10.0, 5.0, 0.5) == pytest.approx(26.87, rel=1e-3)
+    assert temperature.recalibration_span(89.0, 0.0, 5.0, 0.5) == 0.0
+
+
+def test_held_code_reads_one_parameter(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param code = 23\n.end\n")
+    assert held_post.held_code(str(deck)) == 23
+    deck.write_text("title\n.param code = 23\n.param code = 4\n")
+    with pytest.raises(measure.MeasureError):
+        held_post.held_code(str(deck))
+    deck.write_text("title\n.param code = 40\n")
+    with pytest.raises(measure.MeasureError):
+        held_post.held_code(str(deck))
