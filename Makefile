@@ -96,3 +96,5 @@ temperature: rtl layout
 # offset bench on more fixed-seed samples at the corner of widest spread
 mismatch: rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
+	python3 benches/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
+		| tee -a build/mismatch.log

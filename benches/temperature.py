@@ -31,8 +31,8 @@ CASES = [("typical",   27,            37),
 # ----------------------------------------------------------------------------
 
 def printed_figures(text, bench, corner):
-    """Figures of the 'BENCH CORNER: a=1, b=2' line that signoff sim prints."""
-    found = re.findall(rf"^{bench} {corner}: (.*)$", text, re.MULTILINE)
+    """Figures of the 'BENCH CORNER temp=T: a=1, b=2' line that signoff sim prints."""
+    found = re.findall(rf"^{bench} {corner}(?: temp=\S+)?: (.*)$", text, re.MULTILINE)
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} figure lines for {bench} at {corner}")
     result = {}

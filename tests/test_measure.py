@@ -16,6 +16,7 @@ import offset_post  # noqa: E402
 import startup_post  # noqa: E402
 import held_post  # noqa: E402
 import temperature  # noqa: E402
+import mismatch_summary  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -393,6 +394,8 @@ def test_printed_figures_reads_the_bench_line():
     figures = temperature.printed_figures(text, "chain", "slow_cold")
     assert figures["cal_code"] == 3
     assert figures["gain_dc"] == pytest.approx(96.0)
+    text = "chain slow_cold temp=-30.0: cal_code=4, gain_dc=97\n"
+    assert temperature.printed_figures(text, "chain", "slow_cold")["cal_code"] == 4
 
 
 def test_printed_figures_garbled_or_missing_fails():
@@ -430,3 +433,29 @@ def test_held_code_reads_one_parameter(tmp_path):
     deck.write_text("title\n.param code = 40\n")
     with pytest.raises(measure.MeasureError):
         held_post.held_code(str(deck))
+
+
+# ----------------------------------------------------------------------------
+# Mismatch summary
+# ----------------------------------------------------------------------------
+
+def test_statistics_known_answer_and_worst_in_either_order():
+    mean, sigma, worst = mismatch_summary.statistics([1.0, 3.0, -5.0])
+    assert mean == pytest.approx(-1 / 3)
+    assert sigma == pytest.approx(math.sqrt((16 / 9 + 100 / 9 + 196 / 9) / 2))
+    assert worst == -5.0
+    assert mismatch_summary.statistics([-5.0, 3.0, 1.0])[2] == -5.0
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.statistics([1.0])
+
+
+def test_sample_figures_reads_and_refuses_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nvos_uv = -1.25\ngain_cal = 99.5\n")
+    assert mismatch_summary.sample_figures(str(log), ["vos_uv", "gain_cal"]) == {"vos_uv": -1.25, "gain_cal": 99.5}
+    log.write_text("vos_uv = nan?\n")
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_figures(str(log), ["vos_uv"])
+    log.write_text("gain_cal = 99.5\n")
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_figures(str(log), ["vos_uv"])

@@ -15,14 +15,19 @@ the fundamental of the modulated signal, the spikes of the input switches
 leave a residual of (2τ/T)²·Vs instead of the wide-band (2τ/T)·Vs.
 
 The band-pass centre moves with process and temperature, so it is tuned after
-every reset. The input is switched to a 5 mV calibration voltage, a
-quadrature demodulator and a StrongARM comparator read the sign of the
-band-pass phase at 250 kHz, and a successive approximation sets a 5-bit
-capacitor bank, eight chop periods a step. A half-LSB unit that is off during
-the search makes the result the code nearest zero phase.
+every reset. The input is switched to a 5 mV calibration voltage, and a
+successive approximation sets a 5-bit capacitor bank, eight chop periods a
+step. A quadrature demodulator integrates its output current over the last
+two chop periods of each step, so the 500 kHz ripple integrates to zero and
+no slow low-pass delays the reading, and a StrongARM comparator reads the
+sign of the band-pass phase at 250 kHz at the end of that window. A half-LSB
+unit that is off during the search makes the result the code nearest zero
+phase.
 
 The analog blocks are hand-written SPICE subcircuits in ip/ on
-nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po. The
+nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po. The input
+modulator and the gain stage are drawn in Magic from the kit's device
+generators (layout/), and every bench simulates their extracted netlists. The
 controller is synthesisable SystemVerilog in rtl/ and enters the
 testbenches through d_cosim with Verilator.
 
@@ -33,10 +38,10 @@ The blocks are connected as shown below.
 ```
  CALP/CALN (5 mV)
       |
- INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--> OUTP/OUTN
- INN -+     ^ PH, CAL                     node 1            +-[demod Q]--[comparator]--> CMP
-            |                                                    ^ PQ          ^ STROBE
- CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DONE --[drivers]
+ INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]----------> OUTP/OUTN
+ INN -+     ^ PH, CAL                     node 1            +-[demod_q, integrate]--[comparator]--> CMP
+            |                                                    ^ PQ, DUMP          ^ STROBE
+ CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DUMP DONE --[drivers]
  IBIAS 10 uA --[bias]-- tail currents, VCM
 ```
 
@@ -113,7 +118,7 @@ what it needs first.
 
 The analog top level `naichop` (ip/naichop.spice) has the pins below. The
 controller `naichop_ctrl` (rtl/naichop_ctrl.sv) takes CLK, RST_N, CAL_EN and
-CMP and drives PH, PQ, CAL, T4..T0, STROBE and DONE.
+CMP and drives PH, PQ, CAL, T4..T0, STROBE, DUMP and DONE.
 
 | Pin          | Direction | Description                                                     |
 |--------------|-----------|-----------------------------------------------------------------|
@@ -126,6 +131,7 @@ CMP and drives PH, PQ, CAL, T4..T0, STROBE and DONE.
 | CAL          | input     | high: input on CALP/CALN, half-LSB units off                    |
 | T4..T0       | input     | bank code                                                       |
 | STROBE       | input     | comparator strobe                                               |
+| DUMP         | input     | high: quadrature integrator held at zero                        |
 | CMP          | output    | high when the band-pass centre lies above 250 kHz               |
 
 The controller's own pins are listed below.
@@ -139,12 +145,15 @@ The controller's own pins are listed below.
 
 ## 6 Operation
 
-While RST_N is low the code is 16 and CAL and DONE are low. After release
-with CAL_EN high, CAL rises and each bit from T4 down to T0 is tried for
-eight chop periods (32 us). STROBE rises on the falling CLK edge 135 degrees
-after a rising PH edge, where the quadrature ripple crosses zero, and the bit
-is kept when CMP is high. After the fifth decision (160 us) CAL falls, the
-half-LSB units turn on and DONE rises.
+While RST_N is low the code is 16, CAL and DONE are low and DUMP is high.
+After release with CAL_EN high, CAL rises and each bit from T4 down to T0 is
+tried for eight chop periods (32 us). DUMP falls on the falling CLK edge
+eight clocks before the strobe and rises one clock after it, so the
+quadrature current is integrated over exactly two chop periods. STROBE rises
+on the falling CLK edge 135 degrees after the last rising PH edge of the
+step, at the end of that window, and the bit is kept when CMP is high. After
+the fifth decision (160 us) CAL falls, the half-LSB units turn on, DONE rises
+and DUMP stays high.
 
 The tuning holds for the temperature at which it was made. RST_N must be
 pulsed again after a change of 10 C or more. This rule comes from analysis,
