@@ -90,8 +90,9 @@ crossings: rtl layout
 	wait
 
 # calibration at one temperature, gain and offset 10 C away
+# (make temperature REUSE=--reuse reads the calibrations of an earlier run)
 temperature: rtl layout
-	python3 benches/temperature.py | tee build/temperature.log
+	python3 benches/temperature.py $(REUSE) | tee build/temperature.log
 
 # offset bench on more fixed-seed samples at the corner of widest spread
 mismatch: rtl layout

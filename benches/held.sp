@@ -11,12 +11,13 @@ whole amplifier with the bank code held by bench sources
 * ----------------------------------------------------------------------------
 * Bridge
 * ----------------------------------------------------------------------------
-* -5 mV, +5 mV and 0 for 60 us each, then 2.5 mV at 5 kHz from 180 us.
+* -5 mV and +5 mV for 60 us each, 0 for 80 us, then 2.5 mV at 5 kHz from
+* 200 us.
 
 VBPD BP  BPS pwl(0 -2.5m 60u -2.5m 60.1u 2.5m 120u 2.5m 120.1u 0)
-VBPS BPS BCM sin(0 1.25m 5k 180u)
+VBPS BPS BCM sin(0 1.25m 5k 200u)
 VBND BN  BNS pwl(0 2.5m 60u 2.5m 60.1u -2.5m 120u -2.5m 120.1u 0)
-VBNS BNS BCM sin(0 -1.25m 5k 180u)
+VBNS BNS BCM sin(0 -1.25m 5k 200u)
 
 * ----------------------------------------------------------------------------
 * Logic held as after calibration
@@ -62,12 +63,12 @@ RL24  IB24 0 60k
 
 .control
 set num_threads=1
-save time v(outp) v(outn)
-tran 10n 410u 0 20n
+save time v(outp) v(outn) v(vdd2) v(a2p) v(a2n) v(n2p) v(n2n)
+tran 10n 430u 0 20n
 let out = v(outp) - v(outn)
 meas tran out_low  avg out from=44u  to=60u
 meas tran out_high avg out from=104u to=120u
-meas tran out_zero avg out from=164u to=180u
+meas tran out_zero avg out from=184u to=200u
 let gain_dc = (out_high - out_low)/10m
 let vos_uv = out_zero/gain_dc*1e6
 echo "gain_dc = $&gain_dc"
@@ -78,7 +79,6 @@ set wr_vecnames
 wrdata held_tran.dat v(outp) v(outn)
 
 * bank phase at 250 kHz, every code
-let vddval = 0
 op
 let vddval = v(vdd2)
 set vddv = "$&vddval"

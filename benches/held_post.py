@@ -9,8 +9,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-SINE_START = 210e-6
-SINE_STOP = 410e-6
+SINE_START = 230e-6
+SINE_STOP = 430e-6
 SINE_MV = 2.5
 SINE_HZ = 5e3
 

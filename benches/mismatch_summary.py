@@ -47,7 +47,7 @@ def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: mismatch_summary.py RUN_FOLDER CORNER SAMPLES")
     folder, corner, count = sys.argv[1], sys.argv[2], int(sys.argv[3])
-    logs = [os.path.join(folder, f"{corner}_sample_{number}", "run.log") for number in range(1, count + 1)]
+    logs = [os.path.join(folder, f"{corner}_sample_{number}", "post.log") for number in range(1, count + 1)]
     missing = [log for log in logs if not os.path.exists(log)]
     extra = len(glob.glob(os.path.join(folder, f"{corner}_sample_*"))) - count
     try:

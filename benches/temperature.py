@@ -78,7 +78,7 @@ def start(config, bench, corner, temp):
 
 
 def finish(process, config, bench, corner):
-    if process.wait() != 0:
+    if process is not None and process.wait() != 0:
         raise measure.MeasureError(f"signoff sim {config} {bench} failed")
     with open(f"{config}.log") as handle:
         text = handle.read()
@@ -97,6 +97,9 @@ def bank_phases(config, bench):
 
 
 def main():
+    # With --reuse, runs whose logs a completed run left are read again
+    # instead of run again.
+    reuse = "--reuse" in sys.argv[1:]
     os.makedirs(FOLDER, exist_ok=True)
     with open("benches/held.sp") as handle:
         held = handle.read()
@@ -105,6 +108,9 @@ def main():
     runs = {}
     for corner, temp in calibrations:
         config = f"{FOLDER}/cal_{corner}_{temp}.toml"
+        if reuse and os.path.exists(f"{config}.log"):
+            runs[(corner, temp)] = (config, None)
+            continue
         with open(config, "w") as handle:
             handle.write('include = "signoff/naichop.toml"\n')
         runs[(corner, temp)] = (config, start(config, "chain", corner, temp))
@@ -120,12 +126,15 @@ def main():
         with open(deck, "w") as handle:
             handle.write(held.replace(".param code = 16", f".param code = {codes[(corner, cal)]}"))
         config = f"{FOLDER}/held_{number}.toml"
+        if reuse and os.path.exists(f"{config}.log"):
+            runs[number] = (config, None)
+            continue
         with open(config, "w") as handle:
             handle.write('include = "signoff/naichop.toml"\n\n[[bench]]\nname = "held"\n'
                          f'deck = "{deck}"\npost = "python3 benches/held_post.py"\n')
         runs[number] = (config, start(config, "held", corner, meas))
 
-    print("corner     cal C  meas C  code  gain_dc  gain_5k  vos_uv  phase_deg  deg/K    span_K")
+    print("corner     cal C  meas C  code  cal_deg  gain_dc  gain_5k  vos_uv  phase_deg  deg/K    span_K")
     spans = []
     for number, (corner, cal, meas) in enumerate(CASES):
         config, process = runs[number]
@@ -134,10 +143,14 @@ def main():
         cal_phases, cal_figures = phases[(corner, cal)]
         slope = phase_per_degree(cal_phases[code], figures["phase_deg"], cal, meas)
         step = abs(cal_phases[min(code + 1, 31)] - cal_phases[max(code - 1, 0)]) / 2
-        error = cal_figures.get("q_settle_lsb", 0.0) + cal_figures.get("q_dump_lsb", 0.0)
-        span = recalibration_span(figures["gain_5k"], figures["phase_deg"], (0.5 + error) * step, slope)
+        error = cal_figures["q_settle_lsb"] + cal_figures["q_dump_lsb"]
+        # worst calibration: half an LSB plus the reading error, or the
+        # detuning this calibration really left where that is larger
+        worst = max((0.5 + error) * step, abs(cal_phases[code]))
+        span = recalibration_span(figures["gain_5k"], figures["phase_deg"], worst, slope)
         spans.append(span)
-        print(f"{corner:10} {cal:5}  {meas:6}  {code:4}  {figures['gain_dc']:7.2f}  {figures['gain_5k']:7.2f}"
+        print(f"{corner:10} {cal:5}  {meas:6}  {code:4}  {cal_phases[code]:7.2f}"
+              f"  {figures['gain_dc']:7.2f}  {figures['gain_5k']:7.2f}"
               f"  {figures['vos_uv']:6.2f}  {figures['phase_deg']:9.2f}  {slope:6.3f}  {span:7.1f}")
     print(f"recalibrate after a change of {min(spans):.1f} K or more")
 

@@ -92,27 +92,35 @@ review.
 
 ## 4 Use
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command of this workplace. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the pending list (signoff/pending).
+The project needs ngspice 45 with d_cosim, Verilator, Magic, netgen,
+KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command
+of this workplace. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list
+(signoff/pending).
 
-The chain at typical is run and its figures printed by:
-
-```
-make chain
-```
-
-The tests of the project's measurement scripts are run by:
+The drawn cells are built from their Magic scripts, extracted, and their
+parallel fingers merged for simulation by:
 
 ```
-make test
+make layout
 ```
 
 One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
-`make offset CORNER=fast_hot`. The check that CI makes, the tests and then
-`signoff run signoff/naichop.toml`, is run by `make ci`, and .ci/run installs
-what it needs first.
+`make offset CORNER=fast_hot`, and the extracted gain stage's loops by
+`make core_loops`. The tests of the project's measurement scripts are run by
+`make test`. The check that CI makes, the tests and then `signoff run` of
+signoff/naichop_core.toml and signoff/naichop.toml, is run by `make ci`, and
+.ci/run installs what it needs first.
+
+The records outside CI are made by the targets below, and their results are
+kept in doc/records.rst.
+
+| Target        | What it runs                                                        |
+|---------------|---------------------------------------------------------------------|
+| crossings     | short benches at three crossings, the chain at both f0 extremes     |
+| temperature   | calibration at one temperature, gain and offset 10 C away           |
+| mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
+| layout-images | the PNGs of the drawn cells in doc/img                              |
 
 ## 5 Pins
 
@@ -156,11 +164,12 @@ the fifth decision (160 us) CAL falls, the half-LSB units turn on, DONE rises
 and DUMP stays high.
 
 The tuning holds for the temperature at which it was made. RST_N must be
-pulsed again after a change of 10 C or more. This rule comes from analysis,
-not from a run: the band-pass resistors move the centre frequency by about
-0.05 %/C, and from the worst tuned gain of the gain budget, about 92 V/V,
-a detuning of 10 C takes the gain below 90 V/V. The run that calibrates at one temperature and measures
-at another is not built yet.
+pulsed again after a temperature change of 16 C or more. This rule comes from
+`make temperature` (doc/records.rst, section 3): the band-pass phase moves by
+0.22 to 0.45 degrees per kelvin, and from the worst calibration seen there (a
+search that ended one LSB from the code nearest zero phase at -30 C on ss)
+16.5 K takes the 5 kHz gain to 90 V/V. Every case of that run, calibrated at
+one temperature and measured 10 C away, met 90 to 110 V/V.
 
 ## 7 Simulation cost
 
@@ -185,7 +194,29 @@ microsecond, measured by `/usr/bin/time` around `signoff sim` of that bench.
 The runs above add up to about 2.7 CPU hours, and the spec check of that
 `signoff run` took 1398 s of wall time.
 
-## 8 Deviations and open items
+## 8 Layout
+
+The input modulator and the gain stage are drawn by one Magic Tcl script
+each (layout/chop_in.tcl, layout/gain_stage.tcl), which place the kit's
+generated devices and wire them by hand. The table below gives their size
+and the checks that signoff/naichop_core.toml makes of them.
+
+| Cell       | Size (um)     | Area (um2) | Wiring (fF) | Matching                                                     |
+|------------|---------------|------------|-------------|--------------------------------------------------------------|
+| chop_in    | 116.0 x 27.3  | 3167       | 519.5       | one gate cell placed eight times, OUTN half mirrors OUTP     |
+| gain_stage | 93.6 x 167.2  | 15639      | 921.8       | input pair ABBA with end dummies, R1/R2 interleaved, rings   |
+
+Both are clean in KLayout's and Magic's DRC and match their schematics in
+netgen. The benches simulate Magic's extraction with the parallel fingers of
+each transistor merged (layout/merge_fingers.py), which signoff checks as the
+project's own extraction. The gain stage's loops on Magic's own extraction are
+held by the core rows (core_pm_dm, core_pm_cm).
+
+![chop_in](doc/img/chop_in.png)
+
+![gain_stage](doc/img/gain_stage.png)
+
+## 9 Deviations and open items
 
 The design departs from its plan in the points below.
 
@@ -194,15 +225,20 @@ The design departs from its plan in the points below.
   pairs room at slow_cold.
 - The band-pass damping is a resistor across node 1 instead of a damping
   transconductor.
-- The band-pass transconductors reach gm·R of about 7.7 to 8.9, short of the
-  planned 10, in block runs of the schematic made while the band-pass was
-  designed; that block bench is not kept in benches/. Each resistor was
-  sized to the simulated transconductance instead.
+- The band-pass transconductors reach Gm·R of 0.74 to 0.79 (the share of
+  their input across the degeneration) in the band-pass bench at the CI
+  corners and crossings, short of the 0.91 that the planned gm·R of 10 would
+  give. Each resistor was sized to the simulated transconductance instead.
+- The quadrature demodulator integrates and dumps (DUMP, a controller
+  output that the plan did not have) instead of filtering with an RC
+  low-pass. Its load resistors are four times those of the in-phase one.
 - The input noise meets the row of 40 nV/rtHz but not the stretch of 25 at
-  any corner (28.5 to 32.9 nV/rtHz in the run of section 3). No attempt at
-  the stretch has been made yet.
+  any corner. No attempt at the stretch has been made yet.
+- The whole of CI needs more than the 3.5 CPU hours of its budget
+  (section 7). The whole-circuit benches cost more per simulated
+  microsecond than before the cells were drawn and the quadrature path was
+  changed, and the share of each cause is not measured apart.
 
-The layout of the core, the Python model, the logic bench and reset test,
-the flow of the controller, the planted faults, the full datasheet, the runs
-at the crossings and the f0 extremes, and the temperature run are not built
-yet. They stand on the pending list with every row that fails.
+The Python model, the logic bench and reset test, the flow of the controller,
+the planted model and logic faults and the full datasheet are not built yet.
+They stand on the pending list with every row that fails.
