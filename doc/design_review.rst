@@ -51,8 +51,11 @@ whether that test exists and what it has shown. Section 2 gives the runs.
        is read at a ripple peak, up to 0.9 LSB at fast_hot.
      - Breaks cal_code at fast_hot.
      - STROBE rises on the falling clock edge 135 degrees after a rising PH
-       edge, near the ripple's zero crossing.
-     - chain.q_ripple_lsb and chain.code_error_lsb at every CI corner.
+       edge. Since S1 the quadrature current is integrated over two whole
+       chop periods before it, so the ripple integrates to zero wherever the
+       strobe falls.
+     - chain.q_settle_lsb, chain.q_dump_lsb and chain.code_error_lsb at
+       every CI corner.
    * - D4
      - Passive demodulators load node 1 differently while chopping and when
        frozen, so the chopped gain and any model built from AC blocks differ
@@ -67,8 +70,8 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Breaks the function rows and the calibration at slow_cold.
      - Node 1 at ±0.2 V per side around about 1.0 V, the factor of two taken
        in the demodulator.
-     - chain.fullscale_error_pct at slow_cold. The crossing with res and cap
-       low runs outside CI and has not been run yet.
+     - chain.fullscale_error_pct at slow_cold; the short benches at the ss,
+       -40 C crossing with res and cap low (doc/records.rst, section 1).
    * - D6
      - Mid-rail switches sized at typical measure about 1.9 kohm at slow_cold.
      - Breaks the gain and the function at slow_cold.
@@ -108,7 +111,8 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Costs margin at the crossings.
      - Typical tunes near code 12, transconductors with gm·R of 10 or more,
        both f0 extremes run as crossings.
-     - chain at the two f0-extreme crossings, outside CI. Not run yet.
+     - chain at the two f0 extremes, outside CI (doc/records.rst,
+       section 2): codes 1 and 27, each the code nearest zero phase.
    * - R1
      - In the demodulator the upper current sources sit after the switches,
        so 1 % mismatch between them gives about 40 uV at the input.
@@ -125,9 +129,9 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Breaks the gain rows in use, unseen by benches that calibrate and
        measure at one temperature.
      - The datasheet tells the user to pulse RST_N after a temperature change
-       of 10 C or more.
-     - A run that calibrates at one temperature and measures at another is
-       not built yet (on the pending list).
+       of 16 C or more.
+     - make temperature (doc/records.rst, section 3), which sets the rule at
+       16 C from the measured phase change per kelvin.
    * - R3
      - With the bridge at +5 mV during calibration, a select stuck on the
        bridge still finds the right code.
