@@ -248,35 +248,47 @@ whether that test exists and what it has shown. Section 2 gives the runs.
 2 Runs
 ======
 
-The status column above comes from the whole `signoff run` that .ci/run
-made on a clean clone of commit ab8a7bd, on the schematic with junction areas
-and estimated wire loads, at typical, slow_cold and fast_hot; its figures
-stand in the README's table of results. The CPU cost of D9 comes from a
-single `signoff sim` of the chain at typical under /usr/bin/time. What the
-runs showed, case by case:
+The status column above comes from the whole `signoff run` of both
+configurations that .ci/run made on a clean clone of commit 6d78384, with the
+modulator and gain stage extracted and the other blocks as schematics with
+junction areas and estimated wire loads, at typical, slow_cold and fast_hot;
+its figures stand in the README's table of results. The records outside CI
+(crossings, f0 extremes, temperature, 20 mismatch samples) are in
+doc/records.rst, and the step response behind S1 came from a bench of the
+quadrature path at slow_cold that is not kept. What the runs showed, case by
+case (typical, slow_cold, fast_hot):
 
-- D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 100.81, 96.00 and 99.50 V/V.
-  Met.
-- D2: code_error_lsb 0, -1 and 0. gain_5k misses at slow_cold (89.66 V/V,
-  code 3 against zero phase at code 4), so the case is still open there and
-  the row is on the pending list.
-- D3: q_ripple_lsb 0.16 to 0.23; calibration codes 12, 3 and 23.
+- D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 103.03, 101.24 and
+  101.70 V/V. Met.
+- D2 and S1: code_error_lsb 0 at all three, with codes 12, 4 and 23;
+  gain_5k 100.79, 99.23 and 99.53 V/V. Met. The calibration at -30 C on ss
+  in the temperature record ended one LSB low, inside the code row.
+- D3, S1 and V1: q_settle_lsb 0.032, 0.029 and 0.087; q_dump_lsb 0.006, 0.012
+  and 0.005. Met against 0.15 and 0.05.
 - D4: chain.gain_dc as above; the model does not exist yet.
-- D5: fullscale_error_pct 4.34 % at slow_cold. The crossing with res and cap
-  low has not been run.
+- D5: fullscale_error_pct 3.25, 1.65 and 1.81 %, and the short benches at
+  the ss, -40 C crossing with res and cap low met their rows.
 - D6: ron_n_ohm 157.9 ohm at slow_cold, under 200.
 - D7: settle_us 1.12, 2.22 and 1.07 us.
-- D8 and R1: vos_uv within -1.99 to 1.86 uV over fifteen samples (the
-  spike budget itself is not measured apart);
-  demodulator output offset within -0.050 to 0.204 mV.
-- D9: the typical chain costs 1.34 CPU s per simulated microsecond; the
-  README gives the cost of every bench.
-- D10 and R4: gain_precal 6.6 to 52.7 V/V and gain_cal 93.3 to 101.2 V/V
+- D8 and R1: vos_uv within -2.17 to 3.02 uV over fifteen samples (the spike
+  budget itself is not measured apart); demodulator output offset within
+  -0.172 to 0.117 mV.
+- D9 and V4: the run took 14,971 CPU s (4.16 CPU hours), over the 3.5 hours
+  of the budget; the README gives the cost of every bench.
+- D10 and R4: gain_precal 6.6 to 55.8 V/V and gain_cal 98.9 to 109.6 V/V
   over the samples, each dividing its own offset.
-- D11: typical calibrates to code 12. The f0 extremes have not been run.
-- R2: not built; on the pending list.
+- D11: the f0 extremes calibrated to codes 1 and 27, each the code nearest
+  zero phase, with a code to spare at both ends. Settled.
+- R2 and V5: every case of the temperature record met the gain rows 10 C
+  from its calibration; the rule is 16 C.
 - R3: with the bridge at -5 mV through calibration, cal_code equals ac_code
-  at typical and fast_hot, one LSB low at slow_cold.
+  at all three corners.
+- S2: pm_gain_dm 60.1, 56.5 and 64.0 degrees, pm_filter 52.3, 58.1 and 62.2
+  with the real loads; 51.9 to 54.1 at the crossings. On Magic's own
+  extraction the core rows gave pm_dm 53.8 to 61.5 and pm_cm 62.5 to 68.1.
+- S3: bandpass_q 5.01, 5.05 and 4.94; Gm·R 0.75 to 0.78.
+- V2: both planted faults were caught in that run.
+- Q1 to Q3: as D3; pm_demod_q_cm_deg 87.0, 87.1 and 86.6 degrees.
 
 3 Review of the integrate-and-dump quadrature reading
 =====================================================

@@ -83,6 +83,13 @@ the block testbenches at the corner named; chain notes from the whole circuit.
    250 kHz and every trial bit was kept. The comparator now reads QN against
    QP, so CMP is high exactly when the quadrature output is negative.
 
+4. The first held-code runs of the temperature record lost their bank phase
+   sweep, because the transient's save list held none of the sweep copy's
+   nodes (as in note 2). They also read the zero-input output 44 us after
+   the +5 mV step and printed 14.7 uV at typical with no mismatch, which is
+   settling, not offset. The save list was extended and the zero window moved
+   to 64 us after the step, where the same case reads 0.81 uV.
+
 5 Whole circuit
 ===============
 

@@ -6,8 +6,10 @@
 naichop records
 =====================
 
-These runs are too long or too many for CI and were made once, on the design
-of commit 22e8ef0, by the make targets named. Every run simulates the drawn
+These runs are too long or too many for CI and were made once, on the
+circuits of commit 22e8ef0 (later commits leave ip/ and layout/ unchanged),
+by the make targets named; the temperature run used the benches of commit
+0ae756a. Every run simulates the drawn
 modulator and gain stage as extracted (Magic's extraction with parallel
 fingers merged) and the other blocks as schematics with junction areas and
 estimated wire loads. Each figure below was printed by the run named, and

@@ -48,47 +48,58 @@ The blocks are connected as shown below.
 ## 3 Results
 
 Every figure below was printed, at the corner named, by the whole `signoff
-run` that .ci/run made on a clean clone of commit ab8a7bd (2026-12-25), on
-the schematic with junction areas and estimated wire loads; none comes from
-an extracted layout or from the model. Single-bench `signoff sim` runs of the
-same circuits printed the same values. Each row gives the bench that made the
-figure. Rows of the offset and demod benches list the smallest and largest
-of five fixed-seed mismatch samples.
+run` that .ci/run made on a clean clone of commit 6d78384 (2026-12-25). In
+that run the modulator and the gain stage are simulated as extracted from
+their layout (Magic's extraction with parallel fingers merged) and every
+other block as a schematic with junction areas and estimated wire loads;
+chop_in_ron is the modulator alone, extracted. No figure comes from the
+model. Each row gives the bench that made the figure. Rows of the offset and
+demod benches list the smallest and largest of five fixed-seed mismatch
+samples.
 
-| Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench   |
-|---------------------------------|----------------|----------------|----------------|----------------|---------|
-| fullscale_error_pct (%)         | ≤ 10           | 1.03           | 4.34           | 0.60           | chain   |
-| gain_dc (V/V)                   | 90 to 110      | 100.81         | 96.00          | 99.50          | chain   |
-| gain_5k (V/V)                   | 90 to 110      | 98.56          | **89.66**      | 97.34          | chain   |
-| idd_ua (uA)                     | ≤ 400, typical | 335.98         | 284.77         | 394.54         | chain   |
-| cal_time_us (us)                | ≤ 200          | 162.5          | 162.5          | 162.5          | chain   |
-| cal_code, ac_code               |                | 12, 12         | 3, 4           | 23, 23         | chain   |
-| code_error_lsb (LSB)            | -1 to 1        | 0              | -1             | 0              | chain   |
-| q_ripple_lsb (LSB)              |                | 0.160          | 0.181          | 0.233          | chain   |
-| bp_q                            |                | 5.03           | 5.07           | 4.95           | chain   |
-| vos_uv (uV)                     | -30 to 30      | -1.18 to 1.57  | -0.54 to 1.86  | -1.99 to 1.76  | offset  |
-| vos_precal_uv (uV)              |                | -0.88 to 4.42  | -18.85 to 10.48 | -5.84 to 4.47  | offset  |
-| gain_precal (V/V)               |                | 48.5 to 52.7   | 6.59 to 7.82   | 34.5 to 35.6   | offset  |
-| gain_cal (V/V)                  |                | 97.4 to 101.2  | 93.3 to 100.2  | 94.1 to 99.5   | offset  |
-| cal_code                        |                | 12             | 3 to 4         | 22 to 23       | offset  |
-| vos_out_mv (mV)                 | ±0.5 (own row) | -0.039 to 0.145 | -0.035 to 0.100 | -0.050 to 0.204 | demod   |
-| en_250k_nv (nV/rtHz)            | ≤ 40           | 31.30          | 28.55          | 32.87          | noise   |
-| pm_gain_dm_deg (deg)            | ≥ 50           | 67.0           | 64.9           | 69.6           | loops   |
-| pm_gain_cm_deg (deg)            | ≥ 50           | 62.0           | 63.7           | 61.1           | loops   |
-| pm_filter_deg (deg)             | ≥ 50           | 52.3           | 58.1           | 62.2           | loops   |
-| t0_gain_dm                      | ≥ 14 (own row) | 19.2           | 23.6           | 15.5           | loops   |
-| settle_us (us)                  | ≤ 20           | 1.12           | 2.22           | 1.07           | startup |
-| ron_n_ohm (ohm)                 | ≤ 200 (own row)| 38.2           | 157.9          | 25.9           | chop_in |
+| Figure                          | Limit          | typical        | slow_cold      | fast_hot       | Bench    |
+|---------------------------------|----------------|----------------|----------------|----------------|----------|
+| fullscale_error_pct (%)         | ≤ 10           | 3.25           | 1.65           | 1.81           | chain    |
+| gain_dc (V/V)                   | 90 to 110      | 103.03         | 101.24         | 101.70         | chain    |
+| gain_5k (V/V)                   | 90 to 110      | 100.79         | 99.23          | 99.53          | chain    |
+| idd_ua (uA)                     | ≤ 400, typical | 336.06         |                |                | chain    |
+| cal_time_us (us)                | ≤ 200          | 162.5          | 162.5          | 162.5          | chain    |
+| cal_code, ac_code               |                | 12, 12         | 4, 4           | 23, 23         | chain    |
+| code_error_lsb (LSB)            | -1 to 1        | 0              | 0              | 0              | chain    |
+| q_settle_lsb (LSB)              | ≤ 0.15 (own)   | 0.032          | 0.029          | 0.087          | chain    |
+| q_dump_lsb (LSB)                | ≤ 0.05 (own)   | 0.006          | 0.012          | 0.005          | chain    |
+| bp_q                            |                | 5.03           | 5.07           | 4.95           | chain    |
+| vos_uv (uV)                     | -30 to 30      | -1.28 to 1.71  | -0.30 to 3.02  | -2.17 to 1.72  | offset   |
+| vos_precal_uv (uV)              |                | -1.10 to 4.74  | -23.12 to 13.57 | -6.39 to 4.57 | offset   |
+| gain_precal (V/V)               |                | 48.7 to 55.8   | 6.60 to 7.75   | 36.1 to 37.8   | offset   |
+| gain_cal (V/V)                  |                | 100.9 to 109.0 | 98.9 to 109.6  | 100.6 to 105.8 | offset   |
+| cal_code                        |                | 11 to 12       | 3 to 4         | 22 to 23       | offset   |
+| vos_out_mv (mV)                 | ±0.5 (own)     | -0.133 to 0.090 | -0.128 to 0.085 | -0.172 to 0.117 | demod |
+| en_250k_nv (nV/rtHz)            | ≤ 40           | 31.19          | 28.45          | 32.76          | noise    |
+| pm_gain_dm_deg (deg)            | ≥ 50           | 60.1           | 56.5           | 64.0           | loops    |
+| pm_gain_cm_deg (deg)            | ≥ 50           | 60.4           | 62.3           | 59.4           | loops    |
+| pm_filter_deg (deg)             | ≥ 50           | 52.3           | 58.1           | 62.2           | loops    |
+| pm_demod_q_cm_deg (deg)         | (in pm_filter) | 87.0           | 87.1           | 86.6           | loops    |
+| t0_gain_dm                      | ≥ 14 (own)     | 19.2           | 23.6           | 15.5           | loops    |
+| settle_us (us)                  | ≤ 20           | 1.12           | 2.22           | 1.07           | startup  |
+| ron_n_ohm (ohm)                 | ≤ 200 (own)    | 38.2           | 157.9          | 25.9           | chop_in  |
+| bp_q                            | 4.5 to 5.5 (own) | 5.01         | 5.05           | 4.94           | bandpass |
+| f0 at codes 0, 16, 31 (kHz)     |                | 354, 228, 170  | 285, 183, 137  | 451, 290, 217  | bandpass |
+| Gm·R of gm_in, gm_12, gm_21     |                | 0.75, 0.78, 0.77 | 0.76, 0.77, 0.76 | 0.77, 0.78, 0.78 | bandpass |
 
-The gain at 5 kHz misses 90 V/V at slow_cold. Calibration stopped at code 3
-where code 4 lies nearest zero phase, and the 5 kHz droop of the band-pass
-sidebands and the output low-pass takes the rest. The row stays on the
-pending list until the corners are closed. The stretch rows of 10 uV offset
-and 25 nV/rtHz noise are printed by the same runs. The offset stretch is met
-at every corner, and the noise stretch at none. The demodulator row is the
-project's own: the demodulator alone, with no input, under mismatch. The
-rows on t0_gain_dm and ron_n_ohm are the project's own too, from the design
-review.
+The same run of signoff/naichop_core.toml judged the drawn cells alone on
+Magic's own extraction: zero DRC errors in both decks, both cells matched in
+LVS, and the gain stage's loops with its source, feedback network and
+band-pass load gave pm_dm_deg 53.8 to 61.5 and pm_cm_deg 62.5 to 68.1 over the
+three corners (at least 50, the core rows). Both planted faults were caught:
+the band-pass damping resistors at half length took bandpass_q out of its
+range, and a modulator gate wired to the wrong drive failed LVS.
+
+Every row of the specification that has a bench is met at every corner. The
+offset stretch of 10 uV is met at every corner and the noise stretch of
+25 nV/rtHz at none. The rows marked own are the project's, from the design
+review. Records too long for CI (the crossings, the f0 extremes, the
+temperature run and 20 mismatch samples) are in doc/records.rst.
 
 ## 4 Use
 
@@ -175,24 +186,30 @@ one temperature and measured 10 C away, met 90 to 110 V/V.
 
 Each bench runs one ngspice thread. The time of each run below was read from
 its run folder (from the command file to the closed log) in the whole
-`signoff run` that .ci/run made on a clean clone on eight cores, so it is the
-wall time of one thread with the machine full, close to its CPU time. Mismatch
-benches give the range over their five samples.
+`signoff run` of section 3, on eight cores, so it is the wall time of one
+thread with the machine full, close to its CPU time. Mismatch benches give
+the range over their five samples.
 
-| Bench   | Simulated | typical      | slow_cold    | fast_hot     |
-|---------|-----------|--------------|--------------|--------------|
-| chain   | 530 us    | 727 s        | 722 s        | 778 s        |
-| offset  | 440 us    | 437 to 461 s | 459 to 483 s | 449 to 497 s |
-| demod   | 140 us    | 13 to 19 s   | 16 to 21 s   | 18 to 21 s   |
-| noise   | .noise    | 21 s         | 28 s         | 24 s         |
-| startup | 40 us     | 32 s         | 24 s         | 25 s         |
-| loops   | .ac       | 3 s          | 4 s          | 3 s          |
-| chop_in | .op       | under 1 s    | under 1 s    | under 1 s    |
+| Bench    | Simulated | typical      | slow_cold    | fast_hot     |
+|----------|-----------|--------------|--------------|--------------|
+| chain    | 530 us    | 1450 s       | 1358 s       | 1488 s       |
+| offset   | 440 us    | 654 to 733 s | 680 to 772 s | 549 to 615 s |
+| demod    | 140 us    | 15 to 19 s   | 15 to 23 s   | 14 to 24 s   |
+| noise    | .noise    | 31 s         | 44 s         | 33 s         |
+| startup  | 40 us     | 46 s         | 41 s         | 47 s         |
+| loops    | .ac       | 17 s         | 11 s         | 13 s         |
+| bandpass | .ac       | 2 s          | 2 s          | 2 s          |
+| chop_in  | .op       | under 1 s    | under 1 s    | under 1 s    |
 
-The typical chain alone cost 712.6 CPU s, 1.34 CPU s per simulated
-microsecond, measured by `/usr/bin/time` around `signoff sim` of that bench.
-The runs above add up to about 2.7 CPU hours, and the spec check of that
-`signoff run` took 1398 s of wall time.
+The runs add up to 14,951 s, and /usr/bin/time around the whole of .ci/run
+gave 14,971 CPU s (4.16 CPU hours) and 2087 s of wall time, 2038 s of it in
+the spec check. That is over the 3.5 CPU hours that CI may take on a
+two-core machine, so such a machine would need about 125 minutes. The typical
+chain costs 2.7 CPU s per simulated microsecond against 1.34 on the schematic
+before the cells were drawn. A standalone typical chain with Magic's
+extraction unmerged took 37 minutes and with the fingers merged 1333 s.
+The core configuration (DRC, LVS, extraction, core_loops at three corners
+and its fault) took about 30 s.
 
 ## 8 Layout
 
