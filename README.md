@@ -204,7 +204,11 @@ the range over their five samples.
 The runs add up to 14,951 s, and /usr/bin/time around the whole of .ci/run
 gave 14,971 CPU s (4.16 CPU hours) and 2087 s of wall time, 2038 s of it in
 the spec check. That is over the 3.5 CPU hours that CI may take on a
-two-core machine, so such a machine would need about 125 minutes. The typical
+two-core machine, which would need about 125 minutes against CI's 120, and
+the model bench and its fault are estimated to add about 1,500 CPU s more.
+The offset bench is the largest share (10,113 s over its 15 samples), and its
+code-16 tail (124 of 440 us) is the first saving on hand; it has not been
+taken, because that tail prints the offsets before calibration. The typical
 chain costs 2.7 CPU s per simulated microsecond against 1.34 on the schematic
 before the cells were drawn. A standalone typical chain with Magic's
 extraction unmerged took 37 minutes and with the fingers merged 1333 s.
