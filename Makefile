@@ -15,7 +15,7 @@ DRAWN   := chop_in gain_stage
 GDS     := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings temperature mismatch $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch $(BENCHES)
 
 all: rtl
 
@@ -88,6 +88,10 @@ crossings: rtl layout
 	signoff sim crossings/f0_lowest.toml chain --corner f0_lowest | tee build/crossings/chain.f0_lowest.log & \
 	signoff sim crossings/f0_highest.toml chain --corner f0_highest | tee build/crossings/chain.f0_highest.log; \
 	wait
+
+# quadrature reading after a code step from 8 to 4
+qstep: rtl layout
+	signoff sim crossings/crossings.toml qstep --corner $(CORNER) | tee build/qstep.log
 
 # calibration at one temperature, gain and offset 10 C away
 # (make temperature REUSE=--reuse reads the calibrations of an earlier run)

@@ -254,8 +254,8 @@ modulator and gain stage extracted and the other blocks as schematics with
 junction areas and estimated wire loads, at typical, slow_cold and fast_hot;
 its figures stand in the README's table of results. The records outside CI
 (crossings, f0 extremes, temperature, 20 mismatch samples) are in
-doc/records.rst, and the step response behind S1 came from a bench of the
-quadrature path at slow_cold that is not kept. What the runs showed, case by
+doc/records.rst, with the step response behind S1 (benches/qstep.sp, in
+section 5 there). What the runs showed, case by
 case (typical, slow_cold, fast_hot):
 
 - D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 103.03, 101.24 and
@@ -295,9 +295,9 @@ case (typical, slow_cold, fast_hot):
 
 The change that mends S1 adds a signal between blocks (DUMP) and a new
 sequence in each search step, so it was reviewed before it was built. The
-reviewer had the specification and a description of the change with the
-measured step response, and nothing else of the project. The review was made
-with hand calculations, a behavioural model of the integration window and
+review read only the specification and a description of the change with the
+measured step response, and nothing else of the project. It was made with
+hand calculations, a behavioural model of the integration window and
 ngspice operating points of the kit's switch and resistor devices; no
 demodulator, loop or comparator was simulated in it. It found Q1 to Q3 and
 found sound the DUMP timing (window of exactly 8 us from the falling clock

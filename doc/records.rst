@@ -281,3 +281,21 @@ The calibrated offset spans -0.31 to 3.02 uV over the 20 samples, against
 -23.1 to 27.6 uV at code 16 before calibration. The calibrated gain of one
 sample reached 109.6 V/V, inside 90 to 110 but close to its top; the gain
 rows themselves are judged without mismatch by the chain bench.
+
+5 Quadrature step
+=================
+
+benches/qstep.sp drives the logic from bench sources with the calibration
+input selected, steps the code from 8 to 4 at 40 us and opens an integration
+window 23.5 us into each 32 us step as the controller does. `make qstep
+CORNER=slow_cold` on the circuits of commit 600437b printed a reading of 193.5 mV at code 8,
+-9.29 mV at the strobe after the step and -10.60 mV one step later at the
+same code. The 1.3 mV left at the strobe is 0.026 LSB of the 51 mV that one
+code moves the integrated reading there.
+
+Before the change, an earlier form of the same bench (no DUMP source) on the
+circuits of commit 65a37eb showed the node-1 quadrature phasor settling with
+about 5.6 us and the RC-filtered quadrature output with about 7 us more, so
+the chop-period mean at the strobe still held 10 mV of a 258 mV step (4 %,
+about 0.15 LSB at 65 mV a code). That run was made while designing the change
+and its output is not kept.

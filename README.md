@@ -129,6 +129,7 @@ kept in doc/records.rst.
 | Target        | What it runs                                                        |
 |---------------|---------------------------------------------------------------------|
 | crossings     | short benches at three crossings, the chain at both f0 extremes     |
+| qstep         | the quadrature reading after a code step from 8 to 4                |
 | temperature   | calibration at one temperature, gain and offset 10 C away           |
 | mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
 | layout-images | the PNGs of the drawn cells in doc/img                              |
