@@ -2,6 +2,7 @@
 # Makefile  build, benches and checks of naichop
 # ----------------------------------------------------------------------------
 
+# A run piped through tee must still fail when the run fails.
 SHELL        := /bin/bash
 .SHELLFLAGS  := -o pipefail -c
 
