@@ -214,7 +214,9 @@ chain costs 2.7 CPU s per simulated microsecond against 1.34 on the schematic
 before the cells were drawn. A standalone typical chain with Magic's
 extraction unmerged took 37 minutes and with the fingers merged 1333 s.
 The core configuration (DRC, LVS, extraction, core_loops at three corners
-and its fault) took about 30 s.
+and its fault) took about 30 s. A second .ci/run on a clean clone of commit
+95b4366, which changes only documents and the record targets, printed the
+same figures and took 15,898 CPU s and 2242 s of wall time.
 
 ## 8 Layout
 
