@@ -114,9 +114,12 @@ the block testbenches at the corner named; chain notes from the whole circuit.
 
 1. With the extracted gain stage the differential loop lost about 10 degrees
    of phase margin (67.3 to 57.5 degrees at typical and 53.2 at slow_cold in
-   the loops bench), from about 45 fF of wiring on each output and 27 fF on
-   each summing node. It still meets 50 degrees at every CI corner; the
-   margin is thin at slow_cold.
+   the loops bench, with Magic's extraction before the fingers were merged).
+   Per-net sums of that extraction's capacitors give about 90 fF on each
+   output (the load MIM plate included) and 27 fF on each summing node. With the
+   merged netlist the CI run gave 60.1 and 56.5 degrees, and the core rows on
+   Magic's own extraction 53.8 degrees at slow_cold, so the margin is thin
+   there.
 2. Magic extracts each finger of a generated transistor as a device of its
    own, so the modulator and the gain stage became 120 and 150 transistors.
    A 30 us whole-circuit probe took 50.7 s against 26.2 s on the schematic,

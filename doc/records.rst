@@ -141,8 +141,10 @@ the lowest extreme and gain_dc 1.7 % below 110 V/V at the highest.
 then ran benches/held.sp 10 C away, with the found code on T4..T0 from bench
 sources, CAL low and DUMP high as the controller holds them after DONE. It
 reads gain_dc, gain_5k and the output offset at zero input (no mismatch), and
-the band-pass phase at 250 kHz of every code. The table below gives each
-case, with the phase that the calibrated code leaves at the calibration
+the band-pass phase at 250 kHz of every code. The calibrations and held-code runs were
+made by that target; the table below was printed by `benches/temperature.py
+--reuse` from their logs, after its worst-calibration rule was corrected, and
+gives each case, with the phase that the calibrated code leaves at the calibration
 temperature (cal_deg) and at the measurement temperature (phase_deg).
 
 .. list-table::

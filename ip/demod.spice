@@ -88,8 +88,8 @@ XRL1  OUTP CT   VSS sky130_fd_pr__res_high_po w=0.35 l={rl}
 XRL2  CT   OUTN VSS sky130_fd_pr__res_high_po w=0.35 l={rl}
 XCF   OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
 
-* These small grounded caps set the common-mode loop bandwidth (no phase
-* margin without them). They are not the 30 kHz pole.
+* These small grounded caps set the common-mode loop bandwidth. They are not
+* the 30 kHz pole.
 XCG1  OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCG2  OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
