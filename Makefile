@@ -16,7 +16,7 @@ DRAWN   := chop_in gain_stage
 GDS     := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -53,6 +53,14 @@ $(BENCHES): rtl layout
 
 core_loops: layout
 	signoff sim $(CORE) $@ --corner $(CORNER)
+
+# stock OpenROAD flow of the controller, in build/flow
+flow:
+	python3 flow/run_flow.py
+
+# controller benches in Icarus, in build/logic
+logic:
+	python3 benches/logic.py
 
 test:
 	python3 -m pytest -q tests
@@ -103,4 +111,30 @@ temperature: rtl layout
 mismatch: rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
 	python3 benches/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
-		| tee -a build/mismatch.log
+		vos_uv gain_cal cal_code | tee -a build/mismatch.log
+
+# offset at code 16 before calibration, five samples at each CI corner
+PRECAL_CORNERS := typical slow_cold fast_hot
+PRECAL_RUNS    := 5
+
+precal: rtl layout
+	mkdir -p build/precal
+	for corner in $(PRECAL_CORNERS); do \
+		signoff sim crossings/crossings.toml precal --corner $$corner --samples $(PRECAL_RUNS) \
+			> build/precal/$$corner.log || exit 1; \
+		python3 benches/mismatch_summary.py build/signoff/crossings.sim.precal/spec/precal $$corner $(PRECAL_RUNS) \
+			vos_precal_uv gain_precal | tee -a build/precal/summary.log || exit 1; \
+	done
+
+# model records: gain and phase against code, gain against frequency and
+# temperature, chopped noise and spike residual
+records: rtl layout
+	mkdir -p build/records
+	python3 model/records.py | tee build/records/records.log
+
+# datasheet curves from a signoff run's spec folder and the records
+SPEC ?= build/signoff/naichop/spec
+
+plots:
+	python3 -m pip install -q matplotlib
+	python3 doc/img/plots.py $(SPEC) build/records build/signoff/naichop.sim.offset/spec/offset

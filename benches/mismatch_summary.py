@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # mismatch_summary.py  mean, sigma and worst of the mismatch samples
 # ----------------------------------------------------------------------------
-# Run by `make mismatch` after signoff sim of the offset bench with samples.
+# Run by `make mismatch` and `make precal` after signoff sim with samples.
 
 import glob
 import math
@@ -11,9 +11,6 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-
-FIGURES = ["vos_uv", "vos_precal_uv", "gain_cal", "gain_precal", "cal_code"]
-
 
 def sample_figures(log, names):
     """Figures printed as 'name = value' in one sample's run log."""
@@ -44,19 +41,19 @@ def statistics(values):
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: mismatch_summary.py RUN_FOLDER CORNER SAMPLES")
-    folder, corner, count = sys.argv[1], sys.argv[2], int(sys.argv[3])
+    if len(sys.argv) < 5:
+        raise SystemExit("usage: mismatch_summary.py RUN_FOLDER CORNER SAMPLES FIGURE...")
+    folder, corner, count, names = sys.argv[1], sys.argv[2], int(sys.argv[3]), sys.argv[4:]
     logs = [os.path.join(folder, f"{corner}_sample_{number}", "post.log") for number in range(1, count + 1)]
     missing = [log for log in logs if not os.path.exists(log)]
     extra = len(glob.glob(os.path.join(folder, f"{corner}_sample_*"))) - count
     try:
         if missing or extra:
             raise measure.MeasureError(f"{len(missing)} samples missing, {max(extra, 0)} unexpected")
-        samples = [sample_figures(log, FIGURES) for log in logs]
+        samples = [sample_figures(log, names) for log in logs]
         print(f"{count} samples at {corner}")
         print(f"{'figure':14} {'mean':>10} {'sigma':>10} {'worst':>10}")
-        for name in FIGURES:
+        for name in names:
             mean, sigma, worst = statistics([sample[name] for sample in samples])
             print(f"{name:14} {mean:10.4g} {sigma:10.4g} {worst:10.4g}")
     except measure.MeasureError as error:

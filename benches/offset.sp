@@ -1,26 +1,25 @@
-* offset.sp  input offset after calibration and at code 16, under mismatch
+* offset.sp  input offset after calibration, under mismatch
 .include ip/naichop.spice
 .include benches/supply.inc
 .include benches/controller.inc
 
 * bridge waveform
-* 0 through calibration and its settling, +5 mV from 248 us for the
-* calibrated gain, then a reset with CAL_EN low at 316 us, +5 mV read at
-* code 16, and 0 from 376 us.
-VBPD BP BCM pwl(0 0 248u 0 248.1u 2.5m 376u 2.5m 376.1u 0)
-VBND BN BCM pwl(0 0 248u 0 248.1u -2.5m 376u -2.5m 376.1u 0)
+* 0 through calibration and its settling, then +5 mV from 248 us for the
+* calibrated gain. The offset at code 16 is a record of its own (precal.sp).
+VBPD BP BCM pwl(0 0 248u 0 248.1u 2.5m)
+VBND BN BCM pwl(0 0 248u 0 248.1u -2.5m)
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd} 316u {vdd} 316.01u 0 318u 0 318.01u {vdd})
-VEN  CAL_EN 0 pwl(0 {vdd} 316u {vdd} 316.01u 0)
+VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd})
+VEN  CAL_EN 0 {vdd}
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1
 save time v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 10n 440u 0 20n
+tran 10n 316u 0 20n
 linearize v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# offset_post.py  offsets and gains of the offset bench
+# offset_post.py  offset and gain of the offset bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -12,8 +12,6 @@ import measure  # noqa: E402
 BRIDGE = 5e-3
 ZERO_WINDOW = (232e-6, 248e-6)
 HIGH_WINDOW = (300e-6, 316e-6)
-PRE_HIGH_WINDOW = (360e-6, 376e-6)
-PRE_ZERO_WINDOW = (424e-6, 440e-6)
 SETTLE_AFTER_DONE = 65e-6
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
@@ -27,18 +25,13 @@ def offsets(data, vdd):
 
     zero = measure.window_mean(time, out, *ZERO_WINDOW)
     high = measure.window_mean(time, out, *HIGH_WINDOW)
-    pre_high = measure.window_mean(time, out, *PRE_HIGH_WINDOW)
-    pre_zero = measure.window_mean(time, out, *PRE_ZERO_WINDOW)
     gain = (high - zero) / BRIDGE
-    gain_precal = (pre_high - pre_zero) / BRIDGE
-    if gain == 0 or gain_precal == 0:
-        raise measure.MeasureError("a gain is zero")
+    if gain == 0:
+        raise measure.MeasureError("the gain is zero")
     return {
         "cal_code": measure.code_at(data, BITS, done + 1e-6, vdd),
         "gain_cal": gain,
         "vos_uv": zero / gain * 1e6,
-        "gain_precal": gain_precal,
-        "vos_precal_uv": pre_zero / gain_precal * 1e6,
     }
 
 

@@ -87,10 +87,11 @@ def finish(process, config, bench, corner):
 
 def bank_phases(config, bench):
     name = os.path.splitext(os.path.basename(config))[0]
+    log = "chain_bank.log" if bench == "chain" else "run.log"
     found = []
     for root, _, files in os.walk(f"build/signoff/{name}.sim.{bench}"):
-        if "run.log" in files:
-            found.append(os.path.join(root, "run.log"))
+        if log in files:
+            found.append(os.path.join(root, log))
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} run logs for {config}")
     return [row[1] for row in measure.read_tagged(found[0], "bankphase", 3 if bench == "chain" else 2)]

@@ -11,8 +11,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
-import chain_post  # noqa: E402
+import chain  # noqa: E402
 import offset_post  # noqa: E402
+import precal_post  # noqa: E402
 import startup_post  # noqa: E402
 import held_post  # noqa: E402
 import temperature  # noqa: E402
@@ -215,13 +216,13 @@ def quadrature_record(settle_step, residue_step, tau=5.6e-6):
 
 def test_quadrature_margins_known_answers():
     data, time, q, strobes, vdd = quadrature_record(settle_step=None, residue_step=None)
-    margins = chain_post.quadrature_margins(data, time, q, strobes, vdd)
+    margins = chain.quadrature_margins(data, time, q, strobes, vdd)
     assert margins["q_settle_lsb"] == pytest.approx(0.0, abs=1e-3)
     assert margins["q_dump_lsb"] == pytest.approx(0.0, abs=1e-3)
 
     # A 0.1 tail of 5.6 us, averaged over 23.5 to 31.5 us, in an LSB of 0.03
     data, time, q, strobes, vdd = quadrature_record(settle_step=2, residue_step=1)
-    margins = chain_post.quadrature_margins(data, time, q, strobes, vdd)
+    margins = chain.quadrature_margins(data, time, q, strobes, vdd)
     tail = 0.1 * 5.6e-6 / 8e-6 * (math.exp(-23.5 / 5.6) - math.exp(-31.5 / 5.6))
     assert margins["q_settle_lsb"] == pytest.approx(tail / 0.03, rel=0.05)
     # 0.05 V of residue against readings that differ by 2 x 0.03 V
@@ -232,20 +233,16 @@ def test_quadrature_margins_dump_outside_window_fails():
     data, time, q, strobes, vdd = quadrature_record(settle_step=None, residue_step=None)
     data["v(dump)"] = np.full_like(time, vdd)
     with pytest.raises(measure.MeasureError):
-        chain_post.quadrature_margins(data, time, q, strobes, vdd)
+        chain.quadrature_margins(data, time, q, strobes, vdd)
 
 
 # ----------------------------------------------------------------------------
 # Bench readers
 # ----------------------------------------------------------------------------
 
-def offset_record(zero, high, pre_high, pre_zero, done=160e-6):
-    time = np.linspace(0, 440e-6, 4401)
-    out = np.select(
-        [time < 249e-6, time < 317e-6, time < 377e-6],
-        [np.full_like(time, zero), np.full_like(time, high), np.full_like(time, pre_high)],
-        pre_zero)
-    out = out + 0.1 * np.sin(2 * math.pi * 250e3 * time)
+def offset_record(zero, high, done=160e-6):
+    time = np.linspace(0, 316e-6, 3161)
+    out = np.where(time < 249e-6, zero, high) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
     data = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(done)": done_level}
     for name, level in zip(offset_post.BITS, [0, 1, 1, 0, 0]):
@@ -255,23 +252,46 @@ def offset_record(zero, high, pre_high, pre_zero, done=160e-6):
 
 def test_offset_divides_by_the_calibrated_gain():
     # 2 mV out at zero, 0.5 V more at +5 mV: gain 100, offset +20 uV
-    result = offset_post.offsets(offset_record(2e-3, 0.502, 0.05, 0.01), 1.8)
+    result = offset_post.offsets(offset_record(2e-3, 0.502), 1.8)
     assert result["gain_cal"] == pytest.approx(100, rel=1e-3)
     assert result["vos_uv"] == pytest.approx(20, rel=1e-2)
     assert result["cal_code"] == 12
 
 
-def test_offset_before_calibration_uses_the_code_16_gain():
-    # code 16: gain 8, 10 mV out at zero gives 1250 uV, not 100 uV
-    result = offset_post.offsets(offset_record(-1e-3, 0.499, 0.05, 0.01), 1.8)
-    assert result["gain_precal"] == pytest.approx(8, rel=1e-3)
-    assert result["vos_precal_uv"] == pytest.approx(1250, rel=1e-2)
+def test_offset_sign_follows_the_output():
+    result = offset_post.offsets(offset_record(-1e-3, 0.499), 1.8)
     assert result["vos_uv"] == pytest.approx(-10, rel=1e-2)
 
 
 def test_offset_late_calibration_fails():
     with pytest.raises(measure.MeasureError):
-        offset_post.offsets(offset_record(0, 0.5, 0.05, 0.01, done=200e-6), 1.8)
+        offset_post.offsets(offset_record(0, 0.5, done=200e-6), 1.8)
+
+
+def precal_record(zero, high, code=16, done=False):
+    time = np.linspace(0, 140e-6, 1401)
+    out = np.where(time < 71e-6, zero, high) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
+    data = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2,
+            "v(done)": np.full_like(time, 1.8 if done else 0.0)}
+    for index, name in enumerate(precal_post.BITS):
+        data[name] = np.full_like(time, 1.8 * ((code >> (4 - index)) & 1))
+    return data
+
+
+def test_precal_divides_by_the_code_16_gain():
+    # code 16: gain 40, 10 mV out at zero gives 250 uV, not 100 uV
+    result = precal_post.offsets(precal_record(10e-3, 0.21), 1.8)
+    assert result["gain_precal"] == pytest.approx(40, rel=1e-3)
+    assert result["vos_precal_uv"] == pytest.approx(250, rel=1e-2)
+    result = precal_post.offsets(precal_record(-10e-3, 0.19), 1.8)
+    assert result["vos_precal_uv"] == pytest.approx(-250, rel=1e-2)
+
+
+def test_precal_at_another_code_or_after_done_fails():
+    with pytest.raises(measure.MeasureError):
+        precal_post.offsets(precal_record(0, 0.2, code=12), 1.8)
+    with pytest.raises(measure.MeasureError):
+        precal_post.offsets(precal_record(0, 0.2, done=True), 1.8)
 
 
 def startup_record(taus):
@@ -301,7 +321,7 @@ def test_startup_missing_node_fails():
 
 
 def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
-    """A chain run folder: record, bank phases and band-pass sweep."""
+    """A chain run folder: record, supply line, bank phases and band-pass sweep."""
     time = np.arange(0, 530.05e-6, 0.1e-6)
     out = np.select([time < 240e-6, time < 330e-6], [np.full_like(time, low), np.full_like(time, high)],
                     0.25 * np.sin(2 * math.pi * 5e3 * time))
@@ -321,11 +341,13 @@ def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
              "v(pq)", "v(dump)", "v(rst_n)", "v(done)", "v(strobe)"]
     columns = [time, 0.9 + out / 2, 0.9 - out / 2, 0.9 + q / 2, 0.9 - q / 2, 1.0 + node / 2, 1.0 - node / 2,
                pq, dump, np.where(time > 5e-6, 1.8, 0.0), np.where(time > 167.5e-6, 1.8, 0.0), strobe]
-    for index, name in enumerate(chain_post.BITS):
+    for index, name in enumerate(chain.BITS):
         names.append(name)
         columns.append(np.full_like(time, 1.8 * ((code >> (4 - index)) & 1)))
     write(folder / "chain_tran.dat", names, columns)
-    with open(folder / "run.log", "w") as handle:
+    with open(folder / "chain.log", "w") as handle:
+        handle.write("supply 312.5\n")
+    with open(folder / "chain_bank.log", "w") as handle:
         for bank in range(32):
             handle.write(f"bankphase {bank} {3.0 * (bank - phase_zero) + 0.5} 1.0\n")
         handle.write(f"sweepcode {swept}\n")
@@ -338,7 +360,8 @@ def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
 def test_chain_figures_known_answer(tmp_path):
     # +5 mV gives 0.505 V, -5 mV gives -0.49 V: gain 99.5, worst error 10 mV = 2 %
     chain_folder(tmp_path, 0.505, -0.49)
-    result = chain_post.figures(str(tmp_path), 1.8)
+    result = chain.figures(str(tmp_path), 1.8)
+    assert result["idd_ua"] == pytest.approx(312.5)
     assert result["cal_time_us"] == pytest.approx(162.5, abs=0.2)
     assert result["cal_code"] == 12
     assert result["ac_code"] == 12
@@ -354,35 +377,35 @@ def test_chain_figures_known_answer(tmp_path):
 def test_chain_error_takes_the_worst_side_in_either_order(tmp_path):
     # the 15 mV miss is on the -5 mV side here, on the +5 mV side below
     chain_folder(tmp_path, 0.505, -0.485)
-    assert chain_post.figures(str(tmp_path), 1.8)["fullscale_error_pct"] == pytest.approx(3.0, rel=1e-2)
+    assert chain.figures(str(tmp_path), 1.8)["fullscale_error_pct"] == pytest.approx(3.0, rel=1e-2)
     chain_folder(tmp_path, 0.485, -0.505)
-    assert chain_post.figures(str(tmp_path), 1.8)["fullscale_error_pct"] == pytest.approx(3.0, rel=1e-2)
+    assert chain.figures(str(tmp_path), 1.8)["fullscale_error_pct"] == pytest.approx(3.0, rel=1e-2)
 
 
 def test_chain_code_error_sign(tmp_path):
     chain_folder(tmp_path, 0.5, -0.5, code=14, phase_zero=12, swept=12)
-    assert chain_post.figures(str(tmp_path), 1.8)["code_error_lsb"] == 2
+    assert chain.figures(str(tmp_path), 1.8)["code_error_lsb"] == 2
     chain_folder(tmp_path, 0.5, -0.5, code=10, phase_zero=12, swept=12)
-    assert chain_post.figures(str(tmp_path), 1.8)["code_error_lsb"] == -2
+    assert chain.figures(str(tmp_path), 1.8)["code_error_lsb"] == -2
 
 
 def test_chain_inverted_output_gives_negative_gain(tmp_path):
     chain_folder(tmp_path, -0.5, 0.5)
-    assert chain_post.figures(str(tmp_path), 1.8)["gain_dc"] == pytest.approx(-100, rel=1e-3)
+    assert chain.figures(str(tmp_path), 1.8)["gain_dc"] == pytest.approx(-100, rel=1e-3)
 
 
 def test_chain_sweep_at_another_code_fails(tmp_path):
     chain_folder(tmp_path, 0.5, -0.5, swept=13)
     with pytest.raises(measure.MeasureError):
-        chain_post.figures(str(tmp_path), 1.8)
+        chain.figures(str(tmp_path), 1.8)
 
 
 def test_chain_missing_phases_fail(tmp_path):
     chain_folder(tmp_path, 0.5, -0.5)
-    with open(tmp_path / "run.log", "w") as handle:
+    with open(tmp_path / "chain_bank.log", "w") as handle:
         handle.write("bankphase 0 1.0 1.0\n")
     with pytest.raises(measure.MeasureError):
-        chain_post.figures(str(tmp_path), 1.8)
+        chain.figures(str(tmp_path), 1.8)
 
 
 # ----------------------------------------------------------------------------

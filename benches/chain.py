@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# chain_post.py  figures of the chain bench from its run folder
+# chain.py  chain bench: bank sweep, whole-amplifier transient, figures
 # ----------------------------------------------------------------------------
 
 import os
@@ -8,7 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import deck  # noqa: E402
 import measure  # noqa: E402
+
+# logs of the two decks
+TRANSIENT_LOG = "chain.log"
+BANK_LOG = "chain_bank.log"
 
 # bench schedule, as in chain.sp
 BRIDGE_MV = 5.0
@@ -69,7 +74,9 @@ def figures(folder, vdd):
     result["cal_time_us"] = (done - release) * 1e6
     result["cal_code"] = measure.code_at(data, BITS, done + 1e-6, vdd)
 
-    phases = [row[1] for row in measure.read_tagged(os.path.join(folder, "run.log"), "bankphase", 3)]
+    result["idd_ua"] = measure.read_tagged(os.path.join(folder, TRANSIENT_LOG), "supply", 1)[0][0]
+
+    phases = [row[1] for row in measure.read_tagged(os.path.join(folder, BANK_LOG), "bankphase", 3)]
     if len(phases) != 32:
         raise measure.MeasureError(f"{len(phases)} bank phases, expected 32")
     result["ac_code"] = measure.nearest_zero_phase(phases)
@@ -93,21 +100,26 @@ def figures(folder, vdd):
     sweep = measure.read_wrdata(os.path.join(folder, "chain_bp.dat"))
     names = list(sweep)
     result["bp_q"] = measure.band_q(sweep[names[0]], sweep[names[1]])
-    swept = measure.read_tagged(os.path.join(folder, "run.log"), "sweepcode", 1)[0][0]
+    swept = measure.read_tagged(os.path.join(folder, BANK_LOG), "sweepcode", 1)[0][0]
     if int(swept) != result["ac_code"]:
         raise measure.MeasureError(f"the deck swept code {int(swept)}, the phases give {result['ac_code']}")
     return result
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
-        raise SystemExit("SIGNOFF_VDD is not set")
     try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"chain: {missing} is not set")
+
+    # The bank sweep is short and runs first.
+    try:
+        deck.run(deck.assemble("benches/chain_bank.sp", folder), "bank done")
+        deck.run(deck.assemble("benches/chain.sp", folder), "transient done")
         result = figures(folder, vdd)
-    except measure.MeasureError as error:
-        raise SystemExit(f"chain_post: {error}")
+    except (deck.DeckError, measure.MeasureError) as error:
+        raise SystemExit(f"chain: {error}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# precal_post.py  offset and gain at code 16 before calibration
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+# bench schedule, as in precal.sp (windows are whole chop periods)
+BRIDGE = 5e-3
+ZERO_WINDOW = (54e-6, 70e-6)
+HIGH_WINDOW = (124e-6, 140e-6)
+BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
+
+
+def offsets(data, vdd):
+    time = measure.column(data, "time")
+    out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
+    if measure.column(data, "v(done)").max() > vdd / 2:
+        raise measure.MeasureError("DONE rose with CAL_EN low")
+    code = measure.code_at(data, BITS, HIGH_WINDOW[1] - 1e-6, vdd)
+    if code != 16:
+        raise measure.MeasureError(f"the code is {code}, not 16")
+
+    zero = measure.window_mean(time, out, *ZERO_WINDOW)
+    high = measure.window_mean(time, out, *HIGH_WINDOW)
+    gain = (high - zero) / BRIDGE
+    if gain == 0:
+        raise measure.MeasureError("the gain is zero")
+    return {"gain_precal": gain, "vos_precal_uv": zero / gain * 1e6}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    try:
+        data = measure.read_wrdata(os.path.join(folder, "precal.dat"))
+        result = offsets(data, float(os.environ["SIGNOFF_VDD"]))
+    except measure.MeasureError as error:
+        raise SystemExit(f"precal_post: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
