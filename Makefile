@@ -128,9 +128,10 @@ precal: rtl layout
 
 # model records: gain and phase against code, gain against frequency and
 # temperature, chopped noise and spike residual
+# (make records REUSE=--reuse reads the runs of an earlier call again)
 records: rtl layout
 	mkdir -p build/records
-	python3 model/records.py | tee build/records/records.log
+	python3 model/records.py $(REUSE) | tee build/records/records.log
 
 # datasheet curves from a signoff run's spec folder and the records
 SPEC ?= build/signoff/naichop/spec

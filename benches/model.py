@@ -21,7 +21,7 @@ LOW_WINDOW = (54e-6, 70e-6)
 HIGH_WINDOW = (124e-6, 140e-6)
 
 # band-pass fit points around the chop frequency
-FIT_POINTS = (237.5e3, 250e3, 262.5e3)
+FIT_POINTS = (245e3, 250e3, 255e3)
 SIDEBAND = 5e3
 
 

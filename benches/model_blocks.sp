@@ -82,9 +82,9 @@ let gre = real(i(vclp) - i(vcln))
 let gim = imag(i(vclp) - i(vcln))
 wrdata demod_gm gre gim
 
-* signal path at every code, 50 kHz to 2.26 MHz in 2.5 kHz steps
-* The grid holds 250 kHz, its odd harmonics to the ninth, and the 5 kHz
-* sidebands of each.
+* signal path at every code, 50 kHz to 2.27 MHz in 5 kHz steps
+* The grid holds 250 kHz, its odd harmonics to the ninth, and sidebands of
+* each in 5 kHz steps up to 20 kHz.
 set code = 0
 repeat 32
   let c = $code
@@ -98,7 +98,7 @@ repeat 32
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  ac lin 885 50k 2.26meg
+  ac lin 445 50k 2.27meg
   let vs = v(bp) - v(bn)
   let vx = v(xdut.xgain.sump) - v(xdut.xgain.sumn)
   let vo = v(xdut.gop) - v(xdut.gon)

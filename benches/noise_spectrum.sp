@@ -92,6 +92,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum inoise_spectrum
 
+* the same referred through the gain stage alone, as an amplifier without
+* chopping would see it
+noise v(xdut.gop,xdut.gon) vin dec 40 10 3meg
+setplot previous
+let inoise_stage = inoise_spectrum
+wrdata noise_stage inoise_stage
+
 * path from the bridge to node 1 on the same grid
 ac dec 40 10 3meg
 let h = v(xdut.n1p) - v(xdut.n1n)

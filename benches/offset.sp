@@ -4,10 +4,12 @@
 .include benches/controller.inc
 
 * bridge waveform
-* 0 through calibration and its settling, then +5 mV from 248 us for the
-* calibrated gain. The offset at code 16 is a record of its own (precal.sp).
-VBPD BP BCM pwl(0 0 248u 0 248.1u 2.5m)
-VBND BN BCM pwl(0 0 248u 0 248.1u -2.5m)
+* +5 mV through calibration, so the output hardly moves when the input turns
+* from the calibration voltage to the bridge at DONE, and the calibrated gain
+* is read first. 0 from 216 us for the offset. The offset at code 16 is a
+* record of its own (precal.sp).
+VBPD BP BCM pwl(0 2.5m 216u 2.5m 216.1u 0)
+VBND BN BCM pwl(0 -2.5m 216u -2.5m 216.1u 0)
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
@@ -19,7 +21,7 @@ XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP 
 .control
 set num_threads=1
 save time v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 10n 316u 0 20n
+tran 10n 296u 0 20n
 linearize v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
 set wr_singlescale
 set wr_vecnames

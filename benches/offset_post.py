@@ -10,9 +10,10 @@ import measure  # noqa: E402
 
 # bench schedule, as in offset.sp (windows are whole chop periods)
 BRIDGE = 5e-3
-ZERO_WINDOW = (232e-6, 248e-6)
-HIGH_WINDOW = (300e-6, 316e-6)
-SETTLE_AFTER_DONE = 65e-6
+HIGH_WINDOW = (200e-6, 216e-6)
+ZERO_WINDOW = (280e-6, 296e-6)
+SETTLE_AFTER_DONE = 30e-6
+CHOP_PERIOD = 4e-6
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
 
@@ -20,10 +21,17 @@ def offsets(data, vdd):
     time = measure.column(data, "time")
     out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
     done = measure.crossing(time, measure.column(data, "v(done)"), vdd / 2, "rise")
-    if ZERO_WINDOW[0] - done < SETTLE_AFTER_DONE:
-        raise measure.MeasureError(f"calibration ended at {done * 1e6:.1f} us, too late for the zero window")
+    if HIGH_WINDOW[0] - done < SETTLE_AFTER_DONE:
+        raise measure.MeasureError(f"calibration ended at {done * 1e6:.1f} us, too late for the gain window")
 
-    zero = measure.window_mean(time, out, *ZERO_WINDOW)
+    # The output still settles from the +5 mV step with a time constant near
+    # 7 us, about 0.9 uV at the input over this window, so the zero reading is
+    # the limit that its chop-period means extrapolate to.
+    window = measure.window_mean(time, out, *ZERO_WINDOW)
+    periods = int(round((ZERO_WINDOW[1] - ZERO_WINDOW[0]) / CHOP_PERIOD))
+    means = [measure.window_mean(time, out, ZERO_WINDOW[0] + k * CHOP_PERIOD, ZERO_WINDOW[0] + (k + 1) * CHOP_PERIOD)
+             for k in range(periods)]
+    zero = measure.settled_value(means)
     high = measure.window_mean(time, out, *HIGH_WINDOW)
     gain = (high - zero) / BRIDGE
     if gain == 0:
@@ -32,6 +40,7 @@ def offsets(data, vdd):
         "cal_code": measure.code_at(data, BITS, done + 1e-6, vdd),
         "gain_cal": gain,
         "vos_uv": zero / gain * 1e6,
+        "vos_window_uv": window / gain * 1e6,
     }
 
 

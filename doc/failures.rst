@@ -127,3 +127,31 @@ the block testbenches at the corner named; chain notes from the whole circuit.
    extraction with the parallel fingers merged into one device by
    layout/merge_fingers.py, which signoff checks as the project's own
    extraction; the same probe then took 36.8 s.
+
+7 Model and its benches
+=======================
+
+1. The model's first band-pass fit, over 200 to 312.5 kHz, put the gain at
+   the chop frequency 2 % below the simulated response at 250 kHz, because
+   the real band-pass is not exactly second order away from its centre. The
+   fit now uses 245, 250 and 255 kHz and agrees with the frozen path at
+   250 kHz to 0.01 %.
+2. The model stayed 0.5 to 1.6 % above the transistors' calibrated gain at
+   ±5 mV. A run of the model bench's transient with the bridge at ±1 mV
+   instead gave 102.78 V/V at slow_cold against 101.53 at ±5 mV and 103.10
+   from the model, so about 1.2 % is compression at full scale, which the
+   small-signal model leaves out, and the transient's windows leave about
+   0.2 % of settling. Nothing was changed; the row holds 2 %.
+3. The first chain command bench failed at typical because ngspice's notes on
+   stderr broke the bank sweep's lines in a shared log. The deck runner now
+   keeps stderr in a file of its own and reads both.
+4. The offset bench's zero reading carried 0.4 to 0.9 uV of settling: a run
+   continued to 344 us showed the output still falling with a time constant
+   near 7 us after the step to zero. The reading is now the limit of its
+   chop-period means (Aitken's extrapolation), which agreed with the 344 us
+   value within 0.01 uV on two typical samples. Offsets printed before this
+   change, in CI runs and records, are high by that much.
+5. The spike bench first took the spike's time constant as the time to fall
+   to 1/e, which gave one time step (0.2 ns). The time constant is now the
+   area of the departure over its peak, exact for an exponential and not tied
+   to the step.

@@ -241,8 +241,8 @@ def test_quadrature_margins_dump_outside_window_fails():
 # ----------------------------------------------------------------------------
 
 def offset_record(zero, high, done=160e-6):
-    time = np.linspace(0, 316e-6, 3161)
-    out = np.where(time < 249e-6, zero, high) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
+    time = np.linspace(0, 296e-6, 2961)
+    out = np.where(time < 217e-6, high, zero) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
     data = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(done)": done_level}
     for name, level in zip(offset_post.BITS, [0, 1, 1, 0, 0]):
@@ -258,6 +258,18 @@ def test_offset_divides_by_the_calibrated_gain():
     assert result["cal_code"] == 12
 
 
+def test_offset_extrapolates_a_settling_zero_reading():
+    # 1 mV left from the step decays with 7 us: the reading is the 2 mV it settles to
+    data = offset_record(2e-3, 0.502)
+    time = data["time"]
+    tail = np.where(time > 216e-6, 1e-3 * np.exp(-(time - 216e-6) / 7e-6) * np.exp(64 / 7), 0.0)
+    data["v(outp)"] = data["v(outp)"] + tail / 2
+    data["v(outn)"] = data["v(outn)"] - tail / 2
+    result = offset_post.offsets(data, 1.8)
+    assert result["vos_uv"] == pytest.approx(20, abs=0.3)
+    assert result["vos_window_uv"] > 22
+
+
 def test_offset_sign_follows_the_output():
     result = offset_post.offsets(offset_record(-1e-3, 0.499), 1.8)
     assert result["vos_uv"] == pytest.approx(-10, rel=1e-2)
@@ -265,7 +277,7 @@ def test_offset_sign_follows_the_output():
 
 def test_offset_late_calibration_fails():
     with pytest.raises(measure.MeasureError):
-        offset_post.offsets(offset_record(0, 0.5, done=200e-6), 1.8)
+        offset_post.offsets(offset_record(0, 0.5, done=175e-6), 1.8)
 
 
 def precal_record(zero, high, code=16, done=False):

@@ -55,13 +55,13 @@ def test_cos_squared_at_thirty_degrees():
 
 
 def test_fit_bandpass_recovers_its_parameters():
-    points = [237.5e3, 250e3, 262.5e3]
+    points = [245e3, 250e3, 255e3]
     peak, f0, q = model.fit_bandpass(points, [model.bandpass(f, 6.4, 240e3, 4.9) for f in points])
     assert (peak, f0, q) == pytest.approx((6.4, 240e3, 4.9), rel=1e-9)
 
 
 def test_fit_bandpass_rejects_a_low_pass():
-    points = [237.5e3, 250e3, 262.5e3]
+    points = [245e3, 250e3, 255e3]
     with pytest.raises(ValueError):
         model.fit_bandpass(points, [1 / (1 + 1j * f / 1e5) for f in points])
 

@@ -96,7 +96,7 @@ def noise(records):
         axis.semilogx(hz, [float(r["chopped_nv"]) for r in points], STYLE[corner], label=f"{corner}, chopped")
         if corner == "typical":
             axis.semilogx(hz, [float(r["unchopped_nv"]) for r in points], "-", color="0.6",
-                          label="typical, without chopping")
+                          label="typical, gain stage without chopping")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_yscale("log")
