@@ -43,9 +43,10 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Breaks the gain rows at slow_cold and raises the offset.
      - A half-LSB unit per integrator, off while CAL is high, so the search
        ends at the nearest code.
-     - chain gain rows and chain.code_error_lsb. The logic bench that places
-       the zero-phase point across a code is not built yet (on the pending
-       list).
+     - chain gain rows and chain.code_error_lsb at every CI corner, and the
+       logic bench, which places the zero-phase point at fractions 0.05 to
+       0.95 of a code with ±10 mV of comparator offset and expects the
+       nearest code.
    * - D3
      - With the strobe on a rising clock edge, the filtered quadrature output
        is read at a ripple peak, up to 0.9 LSB at fast_hot.
@@ -63,7 +64,7 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Breaks gain_dc or model_gain.
      - Current-mode demodulators, so node 1 sees gates only in every
        analysis.
-     - chain.gain_dc now; model.gain_error_pct when the model exists.
+     - chain.gain_dc and model.gain_error_pct at every CI corner.
    * - D5
      - ±0.39 V per side at node 1 around 0.81 V does not fit an input pair at
        slow_cold.
@@ -90,14 +91,15 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - The spike leak was low by π/2, giving 34 to 41 uV of offset.
      - Breaks offset.
      - (2τ/T)·Vs of 25 uV or less, and at most 0.66 LSB of detuning.
-     - offset.vos_uv, five mismatch samples at each CI corner.
+     - offset.vos_uv, five mismatch samples at each CI corner, and the spike
+       record of `make records`.
    * - D9
      - The chain ran about 600 us and CI 16 to 49 minutes.
      - A time-out would fail rows.
      - Calibration goes straight into the full-scale readings, runs start from
-       an operating point, the offset is read 65 us after DONE over whole chop
-       periods, and the CPU cost is measured.
-     - CPU seconds of every bench in the README; tests of the offset reader
+       an operating point, the offset is read over whole chop periods and
+       extrapolated to its settled value, and the CPU cost is measured.
+     - CPU seconds of every bench in the datasheet, section 9; tests of the offset reader
        (tests/test_measure.py).
    * - D10
      - The offset before calibration was divided by the calibrated gain.
@@ -204,16 +206,19 @@ whether that test exists and what it has shown. Section 2 gives the runs.
    * - V3
      - model_gain cannot catch a slip that the model also sees.
      - A model fault that cannot be caught.
-     - A row of the project's own on the model's absolute gain.
-     - Not built yet; the model is later work.
+     - A row of the project's own (model_gain_cal) on the model's calibrated
+       gain, 90 to 110 V/V, on the light bench model_blocks.
+     - The fault demod_load_half (the in-phase load at half length) takes
+       that figure to 51.3 to 52.2 V/V; caught in CI.
    * - V4
      - The model bench and its fault leave little CPU time for extraction.
      - CI over its time.
      - Parallel fingers of the extracted cells are merged into one device for
-       the benches, which cut a 30 us whole-circuit probe from 50.7 s to
-       36.8 s; the CPU seconds of every bench are in the
-       README.
-     - The whole CI run (README, section 7).
+       the benches. The model's transient is 140 us at a code set by bench
+       sources, its fault runs on the light bench, the chain's bank sweep
+       runs apart from its transient, and the offset at code 16 left CI for
+       a record.
+     - The whole CI run (datasheet, section 9).
    * - V5
      - A temperature run 10 C below slow_cold leaves the range, and one run
        shows only its own detuning.
@@ -249,34 +254,36 @@ whether that test exists and what it has shown. Section 2 gives the runs.
 ======
 
 The status column above comes from the whole `signoff run` of both
-configurations that .ci/run made on a clean clone of commit 6d78384, with the
+configurations that .ci/run made on a clean clone of commit bd065ff, with the
 modulator and gain stage extracted and the other blocks as schematics with
-junction areas and estimated wire loads, at typical, slow_cold and fast_hot;
-its figures stand in the README's table of results. The records outside CI
-(crossings, f0 extremes, temperature, 20 mismatch samples) are in
-doc/records.rst, with the step response behind S1 (benches/qstep.sp, in
-section 5 there). What the runs showed, case by
-case (typical, slow_cold, fast_hot):
+junction areas and estimated wire loads, at typical, slow_cold and fast_hot.
+Both configurations ended SIGNOFF PASS, and the figures stand in the
+README's table of results. The records outside CI are in doc/records.rst,
+with the step response behind S1 in section 5 there. What the runs showed,
+case by case (typical, slow_cold, fast_hot):
 
 - D1: t0_gain_dm 19.2, 23.6 and 15.5; gain_dc 103.03, 101.24 and
   101.70 V/V. Met.
 - D2 and S1: code_error_lsb 0 at all three, with codes 12, 4 and 23;
-  gain_5k 100.79, 99.23 and 99.53 V/V. Met. The calibration at -30 C on ss
-  in the temperature record ended one LSB low, inside the code row.
+  gain_5k 100.79, 99.23 and 99.53 V/V. The logic bench passed its 75 cases.
+  The calibration at -30 C on ss in the temperature record ended one LSB
+  low, inside the code row.
 - D3, S1 and V1: q_settle_lsb 0.032, 0.029 and 0.087; q_dump_lsb 0.006, 0.012
-  and 0.005. Met against 0.15 and 0.05.
-- D4: chain.gain_dc as above; the model does not exist yet.
+  and 0.005. Met against 0.15 and 0.05. The logic bench checks the strobe on
+  the falling edge, 30.5 us into each step.
+- D4: gain_error_pct 0.92, 1.55 and 0.67 %, against 2 %.
 - D5: fullscale_error_pct 3.25, 1.65 and 1.81 %, and the short benches at
   the ss, -40 C crossing with res and cap low met their rows.
 - D6: ron_n_ohm 157.9 ohm at slow_cold, under 200.
 - D7: settle_us 1.12, 2.22 and 1.07 us.
-- D8 and R1: vos_uv within -2.17 to 3.02 uV over fifteen samples (the spike
-  budget itself is not measured apart); demodulator output offset within
-  -0.172 to 0.117 mV.
-- D9 and V4: the run took 14,971 CPU s (4.16 CPU hours), over the 3.5 hours
-  of the budget; the README gives the cost of every bench.
-- D10 and R4: gain_precal 6.6 to 55.8 V/V and gain_cal 98.9 to 109.6 V/V
-  over the samples, each dividing its own offset.
+- D8 and R1: vos_uv within -2.31 to 1.81 uV over fifteen samples; the spike
+  record gives a differential spike of 0.43 mV at most with a time constant
+  of 0.28 to 0.78 ns, so the spike terms of the budget are below 0.1 uV;
+  demodulator output offset within -0.172 to 0.117 mV.
+- D9 and V4: the run took 7,081 CPU s (1.97 CPU hours) and 16.5 minutes of
+  wall time on eight cores.
+- D10 and R4: gain_cal 98.8 to 109.6 V/V over the samples, each dividing its
+  own offset; the offset at code 16 is the record `make precal`.
 - D11: the f0 extremes calibrated to codes 1 and 27, each the code nearest
   zero phase, with a code to spare at both ends. Settled.
 - R2 and V5: every case of the temperature record met the gain rows 10 C
@@ -287,7 +294,7 @@ case (typical, slow_cold, fast_hot):
   with the real loads; 51.9 to 54.1 at the crossings. On Magic's own
   extraction the core rows gave pm_dm 53.8 to 61.5 and pm_cm 62.5 to 68.1.
 - S3: bandpass_q 5.01, 5.05 and 4.94; Gm·R 0.75 to 0.78.
-- V2: both planted faults were caught in that run.
+- V2 and V3: all four planted faults were caught in that run.
 - Q1 to Q3: as D3; pm_demod_q_cm_deg 87.0, 87.1 and 86.6 degrees.
 
 3 Review of the integrate-and-dump quadrature reading

@@ -7,9 +7,10 @@ naichop records
 =====================
 
 These runs are too long or too many for CI and were made once, on the
-circuits of commit 22e8ef0 (later commits leave ip/ and layout/ unchanged),
-by the make targets named; the temperature run used the benches of commit
-0ae756a. Every run simulates the drawn
+circuits of commit 22e8ef0 (later commits change only a comment in ip/), by
+the make targets named. The temperature run used the benches of commit
+0ae756a, and the mismatch, model and precal records (sections 4, 6 and 7)
+those of commit bd065ff. Every run simulates the drawn
 modulator and gain stage as extracted (Magic's extraction with parallel
 fingers merged) and the other blocks as schematics with junction areas and
 estimated wire loads. Each figure below was printed by the run named, and
@@ -244,9 +245,9 @@ a change of 16 C.
 4 Mismatch
 ==========
 
-`make mismatch` ran the offset bench on 20 fixed-seed mismatch samples at
-slow_cold, the CI corner whose five samples spread widest before
-calibration. Every sample met the offset row (30 uV) and its stretch
+`make mismatch` ran the offset bench of commit bd065ff on 20 fixed-seed
+mismatch samples at slow_cold, the CI corner whose samples spread widest
+before calibration. Every sample met the offset row (30 uV) and its stretch
 (10 uV). The table below was printed by benches/mismatch_summary.py from the
 samples' figures.
 
@@ -259,30 +260,25 @@ samples' figures.
      - Sigma
      - Worst
    * - vos_uv (uV)
-     - 1.249
-     - 0.927
-     - 3.015
-   * - vos_precal_uv (uV)
-     - 1.045
-     - 13.86
-     - 27.57
+     - 0.352
+     - 1.038
+     - 2.555
    * - gain_cal (V/V)
-     - 101.1
-     - 3.03
+     - 101.0
+     - 3.06
      - 109.6
-   * - gain_precal (V/V)
-     - 7.128
-     - 0.293
-     - 7.753
    * - cal_code
      - 3.7
      - 0.47
      - 3 to 4
 
-The calibrated offset spans -0.31 to 3.02 uV over the 20 samples, against
--23.1 to 27.6 uV at code 16 before calibration. The calibrated gain of one
-sample reached 109.6 V/V, inside 90 to 110 but close to its top; the gain
-rows themselves are judged without mismatch by the chain bench.
+The calibrated offset spans -1.48 to 2.55 uV over the 20 samples and the
+calibrated gain 95.7 to 109.6 V/V, inside 90 to 110 but close to its top in
+one sample; the gain rows themselves are judged without mismatch by the
+chain bench. The first five samples are those of the CI run. An earlier run
+of the same target, on the offset bench before its zero reading was
+extrapolated (doc/failures.rst, section 7), gave a mean of 1.25 uV, high by
+the settling that this bench now removes.
 
 5 Quadrature step
 =================
@@ -301,3 +297,199 @@ about 5.6 us and the RC-filtered quadrature output with about 7 us more, so
 the chop-period mean at the strobe still held 10 mV of a 258 mV step (4 %,
 about 0.15 LSB at 65 mV a code). That run was made while designing the change
 and its output is not kept.
+
+6 Model records
+===============
+
+`make records` ran the model's block bench (model_blocks) at the three CI
+corners and at six temperatures with the code held, the frozen-path noise
+spectrum (benches/noise_spectrum.sp) at the three corners and the spike bench
+(benches/spike.sp) on five mismatch samples at typical, all on the benches of
+commit bd065ff, and applied the model (model/naichop_model.py) to them. Every
+figure in this section comes from the model on those block runs, except the
+spike heights, which the spike bench measured on the whole circuit. The
+curves drawn from these records are in the datasheet, section 5.
+
+6.1 Gain and phase against code
+-------------------------------
+
+The model's code, gain and Q at each corner are given below. The codes are
+those that the chain bench calibrates to at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Code
+     - Phase (deg)
+     - Gain (V/V)
+     - Gain 5 kHz (V/V)
+     - Q
+   * - typical
+     - 12
+     - -1.59
+     - 104.30
+     - 100.37
+     - 4.98
+   * - slow_cold
+     - 4
+     - -1.98
+     - 103.10
+     - 98.48
+     - 5.02
+   * - fast_hot
+     - 23
+     - 0.32
+     - 102.46
+     - 99.26
+     - 4.91
+
+At code 16, where the chopper runs before calibration, the model gives
+54.2 V/V at typical and 7.28 V/V at slow_cold. The transistors' gain_precal
+at code 16 was 48.7 to 55.8 V/V at typical in the CI run of commit 6d78384,
+and 6.86 to 7.39 V/V on two samples of the precal bench at slow_cold on the
+benches of commit bd065ff.
+
+6.2 Gain against temperature after calibration
+----------------------------------------------
+
+The code of each corner was held while the block runs moved to the
+temperatures below (signoff sim --at temp). The table gives the model's DC
+gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Calibrated at
+     - -40 C
+     - -15 C
+     - 10 C
+     - 35 C
+     - 60 C
+     - 85 C
+   * - typical, 27 C, code 12
+     - 93.0
+     - 99.2
+     - 103.6
+     - 103.8
+     - 98.0
+     - 87.0
+   * - slow_cold, -40 C, code 4
+     - 103.1
+     - 101.5
+     - 96.2
+     - 87.2
+     - 75.6
+     - 63.3
+   * - fast_hot, 85 C, code 23
+     - 63.0
+     - 70.6
+     - 79.9
+     - 90.0
+     - 98.7
+     - 102.5
+
+The band-pass phase moves by 0.30 to 0.34 degrees per kelvin in these runs
+(18.6 to -24.3 degrees from -40 to 85 C at typical), inside the 0.22 to 0.45
+degrees per kelvin that `make temperature` measured on the whole circuit
+(section 3). Calibrated at zero phase, the model's DC gain stays above
+90 V/V for about 50 K either side. The 16 C rule of section 3 is tighter
+because it allows for a search that ends one LSB off and for the 5 kHz
+gain.
+
+6.3 Chopped input noise
+-----------------------
+
+The model folds the frozen path's input-referred noise spectrum with the
+chopping harmonics and refers it to the input by the chopped gain. The table
+gives the estimate at 1 kHz, the .noise density at 250 kHz that the noise
+row holds, and the gain stage's own input noise at 10 Hz, which the chopper
+removes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Chopped, 1 kHz (nV/rtHz)
+     - .noise at 250 kHz (nV/rtHz)
+     - Gain stage at 10 Hz (nV/rtHz)
+   * - typical
+     - 34.7
+     - 31.2
+     - 895
+   * - slow_cold
+     - 31.7
+     - 28.5
+     - 809
+   * - fast_hot
+     - 36.4
+     - 32.8
+     - 987
+
+The chopped density is π/(2√2), 1.11 times, the density at 250 kHz,
+because the band-pass passes only the fundamental of the demodulating square
+wave. It is flat from 10 Hz to 5 kHz. These are estimates from .noise of a
+frozen circuit, since ngspice has no periodic noise analysis.
+
+6.4 Spike residual
+------------------
+
+The spike bench runs the whole circuit at code 16 with the bridge at zero and
+a time step of 0.2 ns, and reads the departure of GIP and GIP - GIN from
+their settled levels after a rising PH edge. Over the five samples the
+single-ended spike was -47.4 to -55.1 mV, the differential spike -0.22 to
+0.43 mV and its time constant (area over peak) 0.28 to 0.78 ns, 0.47 ns on
+average. With the worst spike the model gives (2τ/T)·Vs = 0.10 uV for a
+wide-band chopper and (2τ/T)²·Vs = 2.4e-5 uV for this one. The spikes do not
+limit the offset of this design, whose calibrated offsets of 1 to 3 uV come
+from other sources.
+
+7 Offset before calibration
+===========================
+
+`make precal` ran benches/precal.sp of commit bd065ff on five fixed-seed
+mismatch samples at each CI corner. The bench releases RST_N with CAL_EN
+low, so the chopper runs at code 16, and reads the output at zero input and
+at +5 mV. The table below gives the smallest and largest figure at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - vos_precal_uv (uV)
+     - -3.76 to 2.57
+     - -27.71 to 20.44
+     - -6.62 to 4.32
+   * - gain_precal (V/V)
+     - 48.7 to 55.8
+     - 6.55 to 7.66
+     - 36.1 to 37.8
+
+Code 16 is four codes from zero phase at typical and twelve at slow_cold,
+where the gain falls to 7 V/V, so an output offset of the same size reads as
+a larger input offset. After calibration the offset bench read -2.31 to
+1.81 uV at the three corners in the CI run. The zero reading here is a window mean at 54 to 70 us, 52 us
+after the release, and is not extrapolated.
+
+8 One-off runs
+===============
+
+Two runs were made once while the model and the offset bench were built,
+from decks outside the project (variants of committed decks, named below).
+Their outputs are not kept.
+
+- The model bench's transient (benches/model_transient.sp) with the bridge at
+  ±1 mV instead of ±5 mV, at slow_cold and code 4, gave 102.78 V/V against
+  101.53 V/V at ±5 mV and 103.10 V/V from the model (doc/failures.rst,
+  section 7).
+- The offset bench (benches/offset.sp of commit bd065ff) continued to 344 us
+  on two typical samples gave a zero reading of 1.111 and 1.240 uV over 328
+  to 344 us, against 1.959 and 2.084 uV from the window mean at 280 to 296 us
+  and 1.108 and 1.231 uV from its extrapolation.
