@@ -17,6 +17,8 @@ VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd})
 VEN  CAL_EN 0 0
 
 * code from the bench
+* T4..T0 drive only the gates of the drivers' input inverters, as the
+* controller's outputs do, so plain level sources serve.
 VT4 T4 0 @T4@
 VT3 T3 0 @T3@
 VT2 T2 0 @T2@

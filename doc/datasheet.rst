@@ -19,8 +19,9 @@ instead of the (2τ/T)·Vs of a wide-band chopper ("Chopper Stabilization
 Techniques. Part I: Chopper Amplifier Topologies Overview", section
 "Residual Offset and Noise Performances", equations 14 and 15).
 
-The band-pass centre moves by -26 % to +40 % over process and temperature,
-so the IP tunes it after every reset. The input is switched to a 5 mV
+The band-pass centre moves with process and temperature (at code 16 it lies
+at 183, 228 and 290 kHz at slow_cold, typical and fast_hot in the band-pass
+bench of the CI run of section 4), so the IP tunes it after every reset. The input is switched to a 5 mV
 calibration voltage, and a successive approximation on the quadrature output
 sets a 5-bit capacitor bank to the code nearest zero phase at 250 kHz. The
 search takes 162.5 us.
@@ -463,8 +464,8 @@ Each input sees R1 (20 kohm of res_high_po) to the gain stage's summing
 node through one switch of the modulator, so the differential input
 resistance is about 40 kohm. The gain stage's gain is R2/(R1 + Ron + Rs),
 where Rs is the bridge's resistance in each arm. The calibrated gain was
-simulated with 500 ohm per arm, and every further 100 ohm per arm lowers it
-by about 0.5 %. The calibration divider should have about the same source
+simulated with 500 ohm per arm. From the design values, not from a
+simulation, every further 100 ohm per arm lowers it by about 0.5 %. The calibration divider should have about the same source
 resistance as the bridge.
 
 7.2 Output load
@@ -476,7 +477,7 @@ that sets the output pole. They must drive a high-impedance input, such as a
 sampling ADC, with 1 pF or less per side. A resistive load RL across the
 outputs scales the gain by RL/(RL + 1.6 Mohm), and more capacitance lowers
 the gain at 5 kHz. The 0.8 Mohm follows from the demodulator's held gain and
-transconductance in the model's block run.
+transconductance in the model bench's block run at typical.
 
 7.3 Supply, bias and reference
 ------------------------------
@@ -516,8 +517,9 @@ The table below gives their size.
 
 The band-pass, demodulators, comparator, bias and drivers are not drawn yet.
 They are simulated as schematics with junction areas and estimated wire
-loads. The routed controller occupies 48.6 x 48.6 um on sky130_fd_sc_hd
-(114 cells and 185 fill cells).
+loads. The routed controller occupies a die of 48.6 x 48.6 um on
+sky130_fd_sc_hd, with 1130 um² of cells at 56 % utilisation, in the flow
+bench of the CI run.
 
 .. image:: img/chop_in.png
 

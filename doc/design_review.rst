@@ -46,7 +46,8 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - chain gain rows and chain.code_error_lsb at every CI corner, and the
        logic bench, which places the zero-phase point at fractions 0.05 to
        0.95 of a code with ±10 mV of comparator offset and expects the
-       nearest code.
+       nearest code, or either neighbour within its own error (0.22 of a
+       code) of a half-code boundary.
    * - D3
      - With the strobe on a rising clock edge, the filtered quadrature output
        is read at a ripple peak, up to 0.9 LSB at fast_hot.

@@ -136,8 +136,8 @@ the block testbenches at the corner named; chain notes from the whole circuit.
    the real band-pass is not exactly second order away from its centre. The
    fit now uses 245, 250 and 255 kHz and agrees with the frozen path at
    250 kHz to 0.01 %.
-2. The model stayed 0.5 to 1.6 % above the transistors' calibrated gain at
-   ±5 mV. A run of the model bench's transient with the bridge at ±1 mV
+2. The model stayed 0.7 to 1.6 % above the transistors' calibrated gain at
+   ±5 mV (CI run of commit bd065ff). A run of the model bench's transient with the bridge at ±1 mV
    instead gave 102.78 V/V at slow_cold against 101.53 at ±5 mV and 103.10
    from the model, so about 1.2 % is compression at full scale, which the
    small-signal model leaves out, and the transient's windows leave about

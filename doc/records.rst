@@ -346,10 +346,9 @@ those that the chain bench calibrates to at the same corners.
      - 4.91
 
 At code 16, where the chopper runs before calibration, the model gives
-54.2 V/V at typical and 7.28 V/V at slow_cold. The transistors' gain_precal
-at code 16 was 48.7 to 55.8 V/V at typical in the CI run of commit 6d78384,
-and 6.86 to 7.39 V/V on two samples of the precal bench at slow_cold on the
-benches of commit bd065ff.
+54.2 V/V at typical and 7.28 V/V at slow_cold. On transistors the precal
+bench gave 48.7 to 55.8 V/V and 6.55 to 7.66 V/V there over five mismatch
+samples each (section 7).
 
 6.2 Gain against temperature after calibration
 ----------------------------------------------

@@ -162,11 +162,12 @@ the offset bench reads the calibrated gain first, right after DONE, and ends
 at 296 us instead of 440 us. The earlier CI runs of commits 6d78384 and
 95b4366 took 14,971 and 15,898 CPU s, their chains 1,358 to 1,488 s each
 against 507 to 515 s here. By those runs' own figures the changes save about
-4,500 s and the new benches add about 900 s, so they explain about 3,600 of
+4,500 s and the new benches add about 800 s, so they explain about 3,700 of
 the 7,900 s between the runs. The rest is not explained by any change of the
-project, and its cause is not known: a 120 us probe of the offset deck ran at
-1.1 s per simulated microsecond on this machine today, against 1.6 in the run
-of commit 6d78384.
+project, and its cause is not known: the offset bench ran at 0.96 to 1.0 s
+per simulated microsecond in this run, against 1.25 to 1.75 in the run of
+commit 6d78384, on decks that differ only in their bridge waveform and
+length.
 
 ## 6 Deviations and open items
 
