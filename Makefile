@@ -9,16 +9,35 @@ SHELL        := /bin/bash
 CONFIG  := signoff/naichop.toml
 CORE    := signoff/naichop_core.toml
 CORNER  ?= typical
-BENCHES := chain offset noise loops startup chop_in demod bandpass model model_blocks
+BENCHES := chain offset noise loops startup chop_in demod bandpass model model_blocks current
 RTL     := rtl/naichop_wrap.v rtl/naichop_ctrl.sv
 LIB     := build/rtl/naichop_wrap.so
 DRAWN   := chop_in gain_stage
 GDS     := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV    := build/venv
+PYENV   := $(VENV)/installed
+PYPKGS  := numpy pytest
+HOSTPY  ?= python3
+
+# Python of the scripts, tests and bench commands
+# Debian's python3 refuses pip installs, so the packages go into a virtual
+# environment. Its bin leads the PATH of every recipe, which also makes the
+# python3 of signoff's bench commands and post scripts the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal records plots flow logic $(BENCHES)
 
 all: rtl
+
+# virtual environment
+# A half-made environment is removed first, so that a bare python3 below is
+# the host's and not the environment's own.
+$(PYENV):
+	rm -rf $(VENV)
+	$(HOSTPY) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PYPKGS)
+	touch $@
 
 # controller library for d_cosim
 # vlnggen names the library after the first .v file and refuses a folder
@@ -43,29 +62,29 @@ build/layout/%.gds: layout/%.tcl
 	test -f $@ || { cat build/layout/$*.log; exit 1; }
 
 # Magic's extraction with parallel fingers merged, simulated by the benches
-build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.py
+build/layout/%.sim.spice: build/layout/%.gds layout/merge_fingers.py | $(PYENV)
 	signoff extract $(CORE) $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # one bench at one corner: make chain CORNER=slow_cold
-$(BENCHES): rtl layout
+$(BENCHES): rtl layout $(PYENV)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 core_loops: layout
 	signoff sim $(CORE) $@ --corner $(CORNER)
 
 # stock OpenROAD flow of the controller, in build/flow
-flow:
+flow: $(PYENV)
 	python3 flow/run_flow.py
 
 # controller benches in Icarus, in build/logic
-logic:
+logic: $(PYENV)
 	python3 benches/logic.py
 
-test:
+test: $(PYENV)
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout $(PYENV)
 	signoff lock
 	signoff run $(CORE)
 	signoff run $(CONFIG)
@@ -88,7 +107,7 @@ CROSS_BENCHES  := chop_in loops startup bandpass demod noise
 MISMATCH_RUNS  := 20
 
 # short benches at the crossings, then the chain at both f0 extremes
-crossings: rtl layout
+crossings: rtl layout $(PYENV)
 	mkdir -p build/crossings
 	for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.log \
@@ -99,16 +118,16 @@ crossings: rtl layout
 	wait
 
 # quadrature reading after a code step from 8 to 4
-qstep: rtl layout
+qstep: rtl layout $(PYENV)
 	signoff sim crossings/crossings.toml qstep --corner $(CORNER) | tee build/qstep.log
 
 # calibration at one temperature, gain and offset 10 C away
 # (make temperature REUSE=--reuse reads the calibrations of an earlier run)
-temperature: rtl layout
+temperature: rtl layout $(PYENV)
 	python3 benches/temperature.py $(REUSE) | tee build/temperature.log
 
 # offset bench on more fixed-seed samples at the corner of widest spread
-mismatch: rtl layout
+mismatch: rtl layout $(PYENV)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
 	python3 benches/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
 		vos_uv gain_cal cal_code | tee -a build/mismatch.log
@@ -117,7 +136,7 @@ mismatch: rtl layout
 PRECAL_CORNERS := typical slow_cold fast_hot
 PRECAL_RUNS    := 5
 
-precal: rtl layout
+precal: rtl layout $(PYENV)
 	mkdir -p build/precal
 	for corner in $(PRECAL_CORNERS); do \
 		signoff sim crossings/crossings.toml precal --corner $$corner --samples $(PRECAL_RUNS) \
@@ -129,13 +148,13 @@ precal: rtl layout
 # model records: gain and phase against code, gain against frequency and
 # temperature, chopped noise and spike residual
 # (make records REUSE=--reuse reads the runs of an earlier call again)
-records: rtl layout
+records: rtl layout $(PYENV)
 	mkdir -p build/records
 	python3 model/records.py $(REUSE) | tee build/records/records.log
 
 # datasheet curves from a signoff run's spec folder and the records
 SPEC ?= build/signoff/naichop/spec
 
-plots:
+plots: $(PYENV)
 	python3 -m pip install -q matplotlib
 	python3 doc/img/plots.py $(SPEC) build/records build/signoff/naichop.sim.offset/spec/offset

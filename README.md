@@ -112,13 +112,44 @@ datasheet (doc/datasheet.rst) gives the electrical characteristics with the
 records outside CI, the curves, operation, application information and
 layout, and doc/records.rst gives the records themselves.
 
+### Supply current by block
+
+The table below gives each block's current from VDD at typical, from the
+operating point of the `current` bench (bridge at zero, code 12, switches
+held still as after calibration). The bias block's figure includes the four
+10 uA references that it sources into the other blocks' own diodes. The
+switching current of the drivers is not in an operating point, and is the
+difference to the chain's transient mean (idd_ua).
+
+| Block         | Instance | typical (uA) |
+|---------------|----------|--------------|
+| bias          | XBIAS    | 57.16        |
+| gain_stage    | XGAIN    | 148.1        |
+| bandpass      | XBP      | 118.1        |
+| demod         | XDMI     | 5.88         |
+| demod_q       | XDMQ     | 5.88         |
+| comparator    | XCMP     | 0.001        |
+| drivers       | XDRV     | 0.012        |
+| chop_in       | XCHOP    | 0.000        |
+| total         |          | 335.2        |
+
+The chain's transient mean at typical was 336.06 uA in the CI run of
+commit bd065ff. The typical total is held to 385 uA as the output stage and
+the high-impedance input are added, against the specification's 400 uA.
+
 ## 4 Use
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
 netgen, KLayout, OpenROAD with its stock flow in $FLOW_HOME, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this workplace, as a
+its venv module, and `signoff`, the sign-off command of this workplace, as a
 tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list (signoff/pending).
+
+Every target that runs Python first makes a virtual environment in
+build/venv with numpy and pytest from PyPI, and puts its bin first on the
+PATH of its commands, so the benches' scripts run in it as well. It is built
+by the first python3 on the PATH, or by the one that
+`make HOSTPY=/usr/bin/python3 ...` names.
 
 The drawn cells are built from their Magic scripts, extracted, and their
 parallel fingers merged for simulation by:
@@ -130,10 +161,11 @@ make layout
 One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
 `make offset CORNER=fast_hot`, the extracted gain stage's loops by
 `make core_loops`, and the controller's bench and flow by `make logic` and
-`make flow`. The tests of the project's measurement scripts and model are run
-by `make test`. The check that CI makes, the tests and then `signoff run` of
-signoff/naichop_core.toml and signoff/naichop.toml, is run by `make ci`, and
-.ci/run installs what it needs first.
+`make flow`. `make current` prints the supply current of each block at the
+operating point after calibration. The tests of the project's measurement
+scripts and model are run by `make test`. The check that CI makes, the tests
+and then `signoff run` of signoff/naichop_core.toml and signoff/naichop.toml,
+is run by `make ci`, and .ci/run installs what it needs first.
 
 The records outside CI are made by the targets below, and their results are
 kept in doc/records.rst.
@@ -146,7 +178,7 @@ kept in doc/records.rst.
 | mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
 | precal        | the offset at code 16 before calibration, five samples a corner     |
 | records       | the model's records: code, frequency, temperature, noise, spikes    |
-| plots         | the datasheet's curves (installs matplotlib)                        |
+| plots         | the datasheet's curves (installs matplotlib in build/venv)          |
 | layout-images | the PNGs of the drawn cells in doc/img                              |
 
 ## 5 Simulation cost
