@@ -10,7 +10,7 @@ band-pass alone: centre frequency, Q and transconductor ratios
 VDD  VDD  0 {vdd}
 VAUX VAUX 0 {vdd}
 IREF VAUX IBIAS 10u
-XBIAS IBIAS VCM IB1 IB2 IB3 IB4 VDD 0 bias
+XBIAS IBIAS VCM IB1 IB2 IB3 IB4 IB5 VDD 0 bias_full
 RL1  IB1 0 60k    $ gain-stage mirror output held near its diode voltage
 
 * input from the gain stage's output common mode, 1 V differential
@@ -29,10 +29,12 @@ VT0  T0   0 0
 VHF  HALF 0 {vdd}
 XDUT INP INN N1P N1N T4 T3 T2 T1 T0 HALF VCM IB2 C1 C1 C2 C2 VDD 0 bandpass
 
-* both demodulators, chop phases held, with the top level's wire estimate
+* both demodulators and the output stage, chop phases held, with the top
+* level's wire estimate
 VPH  PH  0 {vdd}
 VPHB PHB 0 0
-XDMI N1P N1N OUTP OUTN CTI PH PHB VCM IB3 DCI DCI VDD 0 demod
+XDMI N1P N1N DIP DIN DIP DIN PH PHB VCM IB3 DCI DCI VDD 0 demod
+XOUT DIP DIN OUTP OUTN OUTP OUTN PH PHB VCM IB5 OCM OCM ONP ONN ONP ONN VDD 0 outbuf
 XDMQ N1P N1N QP QN PH PHB PH VCM IB4 DCQ DCQ VDD 0 demod_q
 CWN1P N1P 0 40f   $ estimate, as in the amplifier
 CWN1N N1N 0 40f

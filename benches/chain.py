@@ -17,10 +17,12 @@ BANK_LOG = "chain_bank.log"
 
 # bench schedule, as in chain.sp
 BRIDGE_MV = 5.0
-LOW_WINDOW = (224e-6, 240e-6)
-HIGH_WINDOW = (284e-6, 300e-6)
-SINE_START = 330e-6
-SINE_STOP = 530e-6
+# The converter samples at every whole microsecond, so its windows start and
+# end half a clock away from one.
+LOW_WINDOW = (247.5e-6, 263.5e-6)
+HIGH_WINDOW = (347.5e-6, 363.5e-6)
+SINE_START = 394e-6
+SINE_STOP = 594e-6
 SINE_MV = 2.5
 SINE_HZ = 5e3
 CHOP_PERIOD = 4e-6
@@ -64,8 +66,12 @@ def quadrature_margins(data, time, q, strobes, vdd):
 def figures(folder, vdd):
     data = measure.read_wrdata(os.path.join(folder, "chain_tran.dat"))
     time = measure.column(data, "time")
-    out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
     q = measure.column(data, "v(xdut.qp)") - measure.column(data, "v(xdut.qn)")
+
+    # The converter sees its caps at the end of each sampling phase, and the
+    # output between samples carries the kicks of its sampler.
+    held = measure.column(data, "v(sp)") - measure.column(data, "v(sn)")
+    times, samples = measure.sampled(time, held, measure.column(data, "v(sample)"), vdd / 2)
     result = {}
 
     # calibration
@@ -82,13 +88,16 @@ def figures(folder, vdd):
     result["ac_code"] = measure.nearest_zero_phase(phases)
     result["code_error_lsb"] = result["cal_code"] - result["ac_code"]
 
-    # full scale and gain
-    low = measure.window_mean(time, out, *LOW_WINDOW)
-    high = measure.window_mean(time, out, *HIGH_WINDOW)
+    # full scale, gain and ripple
+    low = measure.sampled_mean(times, samples, *LOW_WINDOW, CHOP_PERIOD)
+    high = measure.sampled_mean(times, samples, *HIGH_WINDOW, CHOP_PERIOD)
     result["gain_dc"] = (high - low) / (2 * BRIDGE_MV * 1e-3)
     errors = [high - 100 * BRIDGE_MV * 1e-3, low + 100 * BRIDGE_MV * 1e-3]
     result["fullscale_error_pct"] = abs(measure.worst(errors)) / 0.5 * 100
-    amplitude, _ = measure.sine_fit(time, out, SINE_HZ, SINE_START, SINE_STOP)
+    spreads = [measure.sampled_spread(times, samples, *LOW_WINDOW, CHOP_PERIOD) / abs(low),
+               measure.sampled_spread(times, samples, *HIGH_WINDOW, CHOP_PERIOD) / abs(high)]
+    result["ripple_pct"] = 100 * max(spreads)
+    amplitude, _ = measure.sine_fit(times, samples, SINE_HZ, SINE_START, SINE_STOP)
     result["gain_5k"] = amplitude / (SINE_MV * 1e-3)
 
     # quadrature reading at the strobes of the search

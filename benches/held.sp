@@ -38,6 +38,12 @@ VT0  T0     0 {vdd*(code - 2*floor(code/2))}
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
+* output load
+* This record reads no converter samples, so the outputs keep the plain
+* 1 pF load.
+CLP OUTP 0 1p
+CLN OUTN 0 1p
+
 * ----------------------------------------------------------------------------
 * Bank phase sweep copy
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* loops.sp  loop gains of the gain stage, band-pass and demodulator
+* loops.sp  loop gains of the gain stage, filter cells and output stage
 * Each loop is broken at the pins that the top level ties together, with a
 * 0 V source and a 0 A source in the break, so the operating point is that of
 * the closed loop. Middlebrook's double injection gives the loop gain.
@@ -44,7 +44,9 @@ CBPP   BPOUTP 0 40f     $ estimate, as in the amplifier
 CBPN   BPOUTN 0 40f
 IBPIB3 BPVDD BPIB3 10u
 IBPIB4 BPVDD BPIB4 10u
-XBPDI  BPOUTP BPOUTN BPIP BPIN BPCTI BPHI 0 BPVCM BPIB3 BPDCI BPDCI BPVDD 0 demod
+IBPIB5 BPVDD BPIB5 2u
+XBPDI  BPOUTP BPOUTN BPDA BPDB BPDA BPDB BPHI 0 BPVCM BPIB3 BPDCI BPDCI BPVDD 0 demod
+XBPOB  BPDA BPDB BPIP BPIN BPIP BPIN BPHI 0 BPVCM BPIB5 BPOCM BPOCM BPNP BPNN BPNP BPNN BPVDD 0 outbuf
 XBPDQ  BPOUTP BPOUTN BPQP BPQN BPHI 0 BPHI BPVCM BPIB4 BPDCQ BPDCQ BPVDD 0 demod_q
 CBPIP  BPIP 0 1p
 CBPIN  BPIN 0 1p
@@ -54,21 +56,45 @@ VBPJ2  BPC2I BPC2O dc 0 ac 0
 IBPJ2  0 BPC2I dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Demodulator common-mode loop
+* In-phase demodulator and output stage
 * ----------------------------------------------------------------------------
+* The demodulator's common-mode loop closes through the feedback resistors
+* and the output stage. The load is the converter's sampler in its sampling
+* phase: its switch on and 1 pF, the same devices as benches/converter.inc.
 
 VDMDD  DMVDD 0 {vdd}
 VDMCM  DMVCM 0 {vdd/2}
 IDMIB  DMVDD DMIB 10u
+IDMIB5 DMVDD DMIB5 2u
 VDMIP  DMINP 0 1.0
 VDMIN  DMINN 0 1.0
 VDMPH  DMPH 0 {vdd}
 VDMPB  DMPHB 0 0
-XDM    DMINP DMINN DMOUTP DMOUTN DMCT DMPH DMPHB DMVCM DMIB DMCMO DMCMI DMVDD 0 demod
-CDMP   DMOUTP 0 1.03p   $ output load and the wire to the pad ring
-CDMN   DMOUTN 0 1.03p
+XDM    DMINP DMINN DMA DMB DMA DMB DMPH DMPHB DMVCM DMIB DMCMO DMCMI DMVDD 0 demod
+XDMO   DMA DMB DMOUTP DMOUTN DMFBP DMFBN DMPH DMPHB DMVCM DMIB5 OBCMO OBCMI OBNP OBNN OBTP OBTN DMVDD 0 outbuf
+CDMP   DMOUTP 0 30f     $ wire to the pad ring
+CDMN   DMOUTN 0 30f
+XSNP   DMOUTP DMVDD DMSP 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPP   DMOUTP 0 DMSP DMVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNN   DMOUTN DMVDD DMSN 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPN   DMOUTN 0 DMSN DMVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCSP   DMSP 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCSN   DMSN 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* loop breaks: demodulator common mode, output stage differential, common
+* mode and nulling
 VDMJ   DMCMI DMCMO dc 0 ac 0
 IDMJ   0 DMCMO dc 0 ac 0
+VOBDP  DMFBP DMOUTP dc 0 ac 0
+VOBDN  DMFBN DMOUTN dc 0 ac 0
+IOBDP  0 DMOUTP dc 0 ac 0
+IOBDN  0 DMOUTN dc 0 ac 0
+VOBC   OBCMI OBCMO dc 0 ac 0
+IOBC   0 OBCMO dc 0 ac 0
+VOBNP  OBTP OBNP dc 0 ac 0
+VOBNN  OBTN OBNN dc 0 ac 0
+IOBNP  0 OBNP dc 0 ac 0
+IOBNN  0 OBNN dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Quadrature demodulator common-mode loop, integrating
@@ -228,5 +254,79 @@ echo "pm_demod_q_cm_deg = $&pm"
 * worst amplifier loop of the filter cells
 let pm_filter_deg = min(min(min(pm, $pm_dm_i), $pm_bp1), $pm_bp2)
 echo "pm_filter_deg = $&pm_filter_deg"
+
+* output stage, differential
+* The phase of these loops is folded into one turn, because the
+* common-mode loop's can start a turn away.
+alter @vobdp[acmag] = 0.5
+alter @vobdn[acmag] = -0.5
+ac dec 20 100 1g
+set pv = $curplot
+let tv = -(v(dmoutp) - v(dmoutn))/(v(dmfbp) - v(dmfbn))
+alter @vobdp[acmag] = 0
+alter @vobdn[acmag] = 0
+alter @iobdp[acmag] = 0.5
+alter @iobdn[acmag] = -0.5
+ac dec 20 100 1g
+alter @iobdp[acmag] = 0
+alter @iobdn[acmag] = 0
+let ib = -(i(vobdp) - i(vobdn))
+let ti = (1 - ib)/ib
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=last
+meas ac phc find tph at=fc
+let pm_outbuf_dm_deg = 180 + phc - 360*floor((360 + phc)/360)
+let fu_outbuf_dm_mhz = fc/1e6
+echo "pm_outbuf_dm_deg = $&pm_outbuf_dm_deg"
+echo "fu_outbuf_dm_mhz = $&fu_outbuf_dm_mhz"
+
+* output stage, common mode
+alter @vobc[acmag] = 1
+ac dec 20 100 1g
+set pv = $curplot
+let tv = -v(obcmo)/v(obcmi)
+alter @vobc[acmag] = 0
+alter @iobc[acmag] = 1
+ac dec 20 100 1g
+alter @iobc[acmag] = 0
+let il = -i(vobc)
+let ti = (1 - il)/il
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=last
+meas ac phc find tph at=fc
+let pm_outbuf_cm_deg = 180 + phc - 360*floor((360 + phc)/360)
+echo "pm_outbuf_cm_deg = $&pm_outbuf_cm_deg"
+
+* output stage, offset nulling, chopper held
+alter @vobnp[acmag] = 0.5
+alter @vobnn[acmag] = -0.5
+ac dec 20 1 100meg
+set pv = $curplot
+let tv = -(v(obnp) - v(obnn))/(v(obtp) - v(obtn))
+alter @vobnp[acmag] = 0
+alter @vobnn[acmag] = 0
+alter @iobnp[acmag] = 0.5
+alter @iobnn[acmag] = -0.5
+ac dec 20 1 100meg
+alter @iobnp[acmag] = 0
+alter @iobnn[acmag] = 0
+let ib = -(i(vobnp) - i(vobnn))
+let ti = (1 - ib)/ib
+let tv = {$pv}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=last
+meas ac phc find tph at=fc
+let pm_outbuf_null_deg = 180 + phc - 360*floor((360 + phc)/360)
+let fu_outbuf_null_khz = fc/1e3
+echo "pm_outbuf_null_deg = $&pm_outbuf_null_deg"
+echo "fu_outbuf_null_khz = $&fu_outbuf_null_khz"
 .endc
 .end

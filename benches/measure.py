@@ -202,3 +202,69 @@ def settled_value(means):
     if not 0 < ratio < 1:
         return last
     return last + (last - second) * ratio / (1 - ratio)
+
+
+# ----------------------------------------------------------------------------
+# Sampled output
+# ----------------------------------------------------------------------------
+
+def sampled(time, value, drive, level):
+    """Times and values at the end of each sampling phase.
+
+    Each sample is the last point of the record at which the sampling drive
+    is still above level. The converter resets its caps within a
+    nanosecond of the switch opening, far inside one step of a linearized
+    record, so a point interpolated across the fall would mix in the reset.
+    """
+    above = drive > level
+    indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(indices) == 0:
+        raise MeasureError("the sampling drive never falls")
+    return time[indices], value[indices]
+
+
+def phase_starts(time, drive, level):
+    """Times of the last points before the sampling drive rises through level (start of each sampling phase)."""
+    above = drive > level
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(indices) == 0:
+        raise MeasureError("the sampling drive never rises")
+    return time[indices]
+
+
+def whole_periods(start, stop, period):
+    """Number of whole periods from start to stop; anything else fails."""
+    count = int(round((stop - start) / period))
+    if count < 1 or abs(start + count * period - stop) > 1e-3 * period:
+        raise MeasureError(f"{start} to {stop} is not a whole number of periods")
+    return count
+
+
+def period_samples(times, values, start, period, count):
+    """Samples of each of count whole periods from start; every period must hold the same number."""
+    groups = []
+    for k in range(count):
+        low, high = start + k * period, start + (k + 1) * period
+        groups.append(values[(times >= low) & (times < high)])
+    sizes = {len(group) for group in groups}
+    if 0 in sizes or len(sizes) != 1:
+        raise MeasureError(f"periods from {start} hold {sorted(len(group) for group in groups)} samples")
+    return groups
+
+
+def sampled_mean(times, values, start, stop, period):
+    """Mean of the samples over whole periods from start to stop."""
+    count = whole_periods(start, stop, period)
+    return float(np.mean(np.concatenate(period_samples(times, values, start, period, count))))
+
+
+def sampled_period_means(times, values, start, stop, period):
+    """Mean of the samples in each whole period from start to stop, oldest first."""
+    count = whole_periods(start, stop, period)
+    return [float(np.mean(group)) for group in period_samples(times, values, start, period, count)]
+
+
+def sampled_spread(times, values, start, stop, period):
+    """Largest peak-to-peak spread of the samples within one whole period, over start to stop."""
+    count = whole_periods(start, stop, period)
+    return float(max(np.ptp(group) for group in period_samples(times, values, start, period, count)))

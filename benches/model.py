@@ -17,8 +17,9 @@ import naichop_model as model  # noqa: E402
 
 # transistor run windows, whole chop periods (model_transient.sp)
 BRIDGE_STEP = 10e-3
-LOW_WINDOW = (54e-6, 70e-6)
-HIGH_WINDOW = (124e-6, 140e-6)
+LOW_WINDOW = (83.5e-6, 99.5e-6)
+HIGH_WINDOW = (183.5e-6, 199.5e-6)
+CHOP_PERIOD = 4e-6
 
 # band-pass fit points around the chop frequency
 FIT_POINTS = (245e3, 250e3, 255e3)
@@ -152,11 +153,12 @@ def gain_by_code(blocks):
 
 def transistor_gain(data, vdd):
     time = measure.column(data, "time")
-    out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
+    held = measure.column(data, "v(sp)") - measure.column(data, "v(sn)")
+    times, samples = measure.sampled(time, held, measure.column(data, "v(sample)"), vdd / 2)
     if measure.column(data, "v(cal)").max() > vdd / 2:
         raise BenchError("CAL rose in a run with CAL_EN low")
-    low = measure.window_mean(time, out, *LOW_WINDOW)
-    high = measure.window_mean(time, out, *HIGH_WINDOW)
+    low = measure.sampled_mean(times, samples, *LOW_WINDOW, CHOP_PERIOD)
+    high = measure.sampled_mean(times, samples, *HIGH_WINDOW, CHOP_PERIOD)
     return (high - low) / BRIDGE_STEP
 
 

@@ -25,13 +25,18 @@ VT0  T0     0 0
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
-* demodulator alone for its gain
+* in-phase demodulator and output stage alone for their gain
 * Its inputs sit at node 1's operating point, copied in after the first op.
+* The output stage takes the demodulator's current as in the amplifier, so
+* the held transfer from node 1 to the outputs holds the filter's poles.
 IREFD VAUX IBD 10u
-XBSD  IBD DVCM DIB1 DIB2 DIB3 DIB4 VDD 0 bias
+XBSD  IBD DVCM DIB1 DIB2 DIB3 DIB4 DIB5 VDD 0 bias_full
 VDTP  DTP 0 dc 1 ac 0.5
 VDTN  DTN 0 dc 1 ac 0.5 180
-XDMT  DTP DTN DOP DON DCT VDD 0 DVCM DIB3 DCM DCM VDD 0 demod
+XDMT  DTP DTN DAP DAN DAP DAN VDD 0 DVCM DIB3 DCM DCM VDD 0 demod
+XOBT  DAP DAN DOP DON DOP DON VDD 0 DVCM DIB5 DOCM DOCM DONP DONN DONP DONN VDD 0 outbuf
+CDAP  DAP 0 10f     $ wire from the demodulator, as in the amplifier
+CDAN  DAN 0 10f
 CDOP  DOP 0 1.03p   $ output pin load and wire, as at OUTP
 CDON  DON 0 1.03p
 RDL1  DIB1 0 60k    $ unused mirror outputs held near a block's diode voltage
@@ -44,7 +49,7 @@ VDCP  DCP 0 dc 1 ac 0.5
 VDCN  DCN 0 dc 1 ac 0.5 180
 IREFC VAUX IBC 10u
 XBSC  IBC CVCM CIB1 CIB2 CIB3 CIB4 VDD 0 bias
-XDMC  DCP DCN CLOP CLON CCT VDD 0 CVCM CIB3 CCM CCM VDD 0 demod
+XDMC  DCP DCN CLOP CLON CLOP CLON VDD 0 CVCM CIB3 CCM CCM VDD 0 demod
 VCLP  CLOP 0 {vdd/2}
 VCLN  CLON 0 {vdd/2}
 RCL1  CIB1 0 60k

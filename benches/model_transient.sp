@@ -7,9 +7,9 @@
 .include ip/naichop.spice
 .include benches/supply.inc
 
-* bridge, -5 mV to 70 us, then +5 mV
-VBPD BP BCM pwl(0 -2.5m 70u -2.5m 70.1u 2.5m)
-VBND BN BCM pwl(0 2.5m 70u 2.5m 70.1u -2.5m)
+* bridge, -5 mV to 100 us, then +5 mV
+VBPD BP BCM pwl(0 -2.5m 100u -2.5m 100.1u 2.5m)
+VBND BN BCM pwl(0 2.5m 100u 2.5m 100.1u -2.5m)
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
@@ -36,16 +36,22 @@ AOUT [D_PH D_PQ D_CAL D_STB D_DUMP D_DONE] [PH PQ CAL STROBE DUMP DONE] ctl_out
 .model ctl_in  adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 .model ctl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.3n t_fall=0.3n)
 
+* converter's sampler on the outputs
+.include benches/converter.inc
+
+* converter runs from the start, since CAL_EN is low
+VCEN CONVEN 0 {vdd}
+
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1
-save time v(outp) v(outn) v(cal)
-tran 10n 140u 0 20n
-linearize v(outp) v(outn) v(cal)
+save time v(outp) v(outn) v(sp) v(sn) v(sample) v(cal)
+tran 10n 200u 0 20n
+linearize v(outp) v(outn) v(sp) v(sn) v(sample) v(cal)
 set wr_singlescale
 set wr_vecnames
-wrdata transient.dat v(outp) v(outn) v(cal)
+wrdata transient.dat v(outp) v(outn) v(sp) v(sn) v(sample) v(cal)
 echo "transient done"
 .endc
 .end

@@ -2,6 +2,7 @@
 .include ip/naichop.spice
 .include benches/supply.inc
 .include benches/controller.inc
+.include benches/converter.inc
 
 * bridge waveform
 * +5 mV through calibration, so the output hardly moves when the input turns
@@ -16,15 +17,18 @@ VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 VRST RST_N  0 pwl(0 0 2u 0 2.01u {vdd})
 VEN  CAL_EN 0 {vdd}
 
+* converter waits for calibration
+RCEN DONE CONVEN 10
+
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1
-save time v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 10n 296u 0 20n
-linearize v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
+save time v(outp) v(outn) v(sp) v(sn) v(sample) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
+tran 10n 360u 0 20n
+linearize v(outp) v(outn) v(sp) v(sn) v(sample) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(outp) v(outn) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata offset.dat v(outp) v(outn) v(sp) v(sn) v(sample) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

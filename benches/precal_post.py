@@ -10,22 +10,24 @@ import measure  # noqa: E402
 
 # bench schedule, as in precal.sp (windows are whole chop periods)
 BRIDGE = 5e-3
-ZERO_WINDOW = (54e-6, 70e-6)
-HIGH_WINDOW = (124e-6, 140e-6)
+ZERO_WINDOW = (83.5e-6, 99.5e-6)
+HIGH_WINDOW = (183.5e-6, 199.5e-6)
+CHOP_PERIOD = 4e-6
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
 
 def offsets(data, vdd):
     time = measure.column(data, "time")
-    out = measure.column(data, "v(outp)") - measure.column(data, "v(outn)")
+    held = measure.column(data, "v(sp)") - measure.column(data, "v(sn)")
+    times, samples = measure.sampled(time, held, measure.column(data, "v(sample)"), vdd / 2)
     if measure.column(data, "v(done)").max() > vdd / 2:
         raise measure.MeasureError("DONE rose with CAL_EN low")
     code = measure.code_at(data, BITS, HIGH_WINDOW[1] - 1e-6, vdd)
     if code != 16:
         raise measure.MeasureError(f"the code is {code}, not 16")
 
-    zero = measure.window_mean(time, out, *ZERO_WINDOW)
-    high = measure.window_mean(time, out, *HIGH_WINDOW)
+    zero = measure.sampled_mean(times, samples, *ZERO_WINDOW, CHOP_PERIOD)
+    high = measure.sampled_mean(times, samples, *HIGH_WINDOW, CHOP_PERIOD)
     gain = (high - zero) / BRIDGE
     if gain == 0:
         raise measure.MeasureError("the gain is zero")

@@ -28,6 +28,12 @@ VT0  T0     0 0
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
+* output load
+* This record reads no converter samples, so the outputs keep the plain
+* 1 pF load.
+CLP OUTP 0 1p
+CLN OUTN 0 1p
+
 .control
 set num_threads=1
 save time v(xdut.n1p) v(xdut.n1n) v(xdut.qp) v(xdut.qn)

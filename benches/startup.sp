@@ -1,6 +1,7 @@
 * startup.sp  supply ramp with reset held, common-mode settling
 .include ip/naichop.spice
 .include benches/controller.inc
+.include benches/converter.inc
 
 * supplies
 * VDD ramps from zero in 10 us; the bias current follows it as a real
@@ -16,13 +17,14 @@ RBN   BCM  INN 500
 XRCA  VREF CALP 0 sky130_fd_pr__res_high_po w=1.41 l=127
 XRCB  CALP CALN 0 sky130_fd_pr__res_high_po w=5.73 l=6.75
 XRCC  CALN 0    0 sky130_fd_pr__res_high_po w=1.41 l=387.5
-CLP   OUTP 0 1p
-CLN   OUTN 0 1p
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 VRST RST_N  0 0
 VEN  CAL_EN 0 {vdd}
+
+* converter runs through the ramp
+VCEN CONVEN 0 {vdd}
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 

@@ -23,7 +23,3 @@ RBN  BN  INN 500
 XRCA VREF CALP 0 sky130_fd_pr__res_high_po w=1.41 l=127
 XRCB CALP CALN 0 sky130_fd_pr__res_high_po w=5.73 l=6.75
 XRCC CALN 0    0 sky130_fd_pr__res_high_po w=1.41 l=387.5
-
-* output load
-CLP OUTP 0 1p
-CLN OUTN 0 1p

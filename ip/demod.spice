@@ -2,7 +2,7 @@
 * demod.spice  current-mode chopper demodulator
 * ----------------------------------------------------------------------------
 
-.subckt demod INP INN OUTP OUTN CT PH PHB VCM IB CMO CMI VDD VSS rl=815 cf=39
+.subckt demod INP INN OUTP OUTN CSP CSN PH PHB VCM IB CMO CMI VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -80,25 +80,17 @@ XCP1  OUTP vcp2 wp  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0
 XCP2  OUTN vcp2 wn  VDD sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
-* Load and filter
-* ----------------------------------------------------------------------------
-* RL = 2 x 815 um sets the gain to 2.0 against the 0.86 follower gain. The
-* quadrature variant passes rl and cf for its integrator.
-XRL1  OUTP CT   VSS sky130_fd_pr__res_high_po w=0.35 l={rl}
-XRL2  CT   OUTN VSS sky130_fd_pr__res_high_po w=0.35 l={rl}
-XCF   OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
-
-* These small grounded caps set the common-mode loop bandwidth. They are not
-* the 30 kHz pole.
-XCG1  OUTP VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCG2  OUTN VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* ----------------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 XCT   tc   nb   VSS VSS sky130_fd_pr__nfet_01v8     w=1.2  l=2    ad=0.348  as=0.348  pd=2.98  ps=2.98
-XCA   ca   CT   tc  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XCB   CMO  VCM  tc  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
+* The sense gate is split in two halves, one on each output, so the block
+* needs no load of its own to find its common mode. The reference gate is
+* split the same way, because a half-width lvt gate sits up to 17 mV off a
+* whole one.
+XCA1  ca   CSP  tc  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCA2  ca   CSN  tc  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCB1  CMO  VCM  tc  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
+XCB2  CMO  VCM  tc  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    ad=0.145  as=0.145  pd=1.58  ps=1.58
 XCK   ca   ca   VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XCL   CMO  CMO  VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 

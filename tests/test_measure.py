@@ -126,6 +126,64 @@ def test_worst_keeps_sign_in_either_order():
 
 
 # ----------------------------------------------------------------------------
+# Sampled output
+# ----------------------------------------------------------------------------
+
+def sampling_record():
+    # drive high from 0.5 to 1.0 us of every microsecond, value a ramp of 1 V/us
+    time = np.arange(0, 16.001e-6, 0.01e-6)
+    drive = np.where(np.mod(time + 0.005e-6, 1e-6) >= 0.505e-6, 1.8, 0.0)
+    return time, time * 1e6, drive
+
+
+def test_sampled_reads_at_the_falling_edge():
+    time, value, drive = sampling_record()
+    times, values = measure.sampled(time, value, drive, 0.9)
+    # the last point before each fall at whole microseconds, never the rise at the half
+    assert times[:3] == pytest.approx([0.99e-6, 1.99e-6, 2.99e-6], abs=1e-12)
+    assert values[:3] == pytest.approx([0.99, 1.99, 2.99], abs=1e-9)
+
+
+def test_phase_starts_are_the_rises_not_the_falls():
+    time, _, drive = sampling_record()
+    starts = measure.phase_starts(time, drive, 0.9)
+    assert starts[:2] == pytest.approx([0.50e-6, 1.50e-6], abs=0.011e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_starts(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_sampled_without_a_fall_fails():
+    time, value, _ = sampling_record()
+    with pytest.raises(measure.MeasureError):
+        measure.sampled(time, value, np.zeros_like(time), 0.9)
+
+
+def test_sampled_mean_and_period_means():
+    # four samples a 4 us period: 1+2+3+4 over the first, 5..8 over the second
+    time, value, drive = sampling_record()
+    times, values = measure.sampled(time, value, drive, 0.9)
+    assert measure.sampled_mean(times, values, 0.5e-6, 8.5e-6, 4e-6) == pytest.approx(4.49, abs=1e-6)
+    assert measure.sampled_period_means(times, values, 0.5e-6, 8.5e-6, 4e-6) == pytest.approx([2.49, 6.49], abs=1e-6)
+
+
+def test_sampled_window_of_part_periods_fails():
+    time, value, drive = sampling_record()
+    times, values = measure.sampled(time, value, drive, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_mean(times, values, 0.5e-6, 6.5e-6, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_mean(times, values, 14.5e-6, 22.5e-6, 4e-6)
+
+
+def test_sampled_spread_takes_the_worst_period_in_either_order():
+    times = np.arange(1, 9) * 1e-6
+    wide_first = np.array([0.0, 3.0, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0])
+    wide_last = wide_first[::-1].copy()
+    assert measure.sampled_spread(times, wide_first, 0.5e-6, 8.5e-6, 4e-6) == pytest.approx(3.0)
+    assert measure.sampled_spread(times, wide_last, 0.5e-6, 8.5e-6, 4e-6) == pytest.approx(3.0)
+
+
+# ----------------------------------------------------------------------------
 # Code, phase and band-pass figures
 # ----------------------------------------------------------------------------
 
@@ -240,11 +298,19 @@ def test_quadrature_margins_dump_outside_window_fails():
 # Bench readers
 # ----------------------------------------------------------------------------
 
+def sample_drive(time):
+    """Sampling drive on a 0.1 us grid whose last high point is 0.1 us before each whole microsecond."""
+    tenth = np.round(time * 1e7).astype(int) % 10
+    return np.where((tenth >= 5) & (tenth <= 9), 1.8, 0.0)
+
+
 def offset_record(zero, high, done=160e-6):
-    time = np.linspace(0, 296e-6, 2961)
-    out = np.where(time < 217e-6, high, zero) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
+    time = np.linspace(0, 360e-6, 3601)
+    # a 500 kHz ripple that the samples see at alternate signs, so it averages out
+    out = np.where(time < 217e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
-    data = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(done)": done_level}
+    data = {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
+            "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample_drive(time), "v(done)": done_level}
     for name, level in zip(offset_post.BITS, [0, 1, 1, 0, 0]):
         data[name] = np.full_like(time, 1.8 * level)
     return data
@@ -258,16 +324,16 @@ def test_offset_divides_by_the_calibrated_gain():
     assert result["cal_code"] == 12
 
 
-def test_offset_extrapolates_a_settling_zero_reading():
-    # 1 mV left from the step decays with 7 us: the reading is the 2 mV it settles to
+def test_offset_reads_the_zero_after_the_step_rings_out():
+    # a ringing tail of 0.5 V from the step, 11 us decay, is below 0.1 uV at the input in the window
     data = offset_record(2e-3, 0.502)
     time = data["time"]
-    tail = np.where(time > 216e-6, 1e-3 * np.exp(-(time - 216e-6) / 7e-6) * np.exp(64 / 7), 0.0)
-    data["v(outp)"] = data["v(outp)"] + tail / 2
-    data["v(outn)"] = data["v(outn)"] - tail / 2
+    after = np.clip(time - 216e-6, 0, None)
+    tail = np.where(time > 216e-6, 0.5 * np.exp(-after / 11.25e-6) * np.cos(2 * math.pi * 14e3 * after), 0.0)
+    data["v(sp)"] = data["v(sp)"] + tail / 2
+    data["v(sn)"] = data["v(sn)"] - tail / 2
     result = offset_post.offsets(data, 1.8)
-    assert result["vos_uv"] == pytest.approx(20, abs=0.3)
-    assert result["vos_window_uv"] > 22
+    assert result["vos_uv"] == pytest.approx(20, abs=0.1)
 
 
 def test_offset_sign_follows_the_output():
@@ -281,9 +347,10 @@ def test_offset_late_calibration_fails():
 
 
 def precal_record(zero, high, code=16, done=False):
-    time = np.linspace(0, 140e-6, 1401)
-    out = np.where(time < 71e-6, zero, high) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
+    time = np.linspace(0, 200e-6, 2001)
+    out = np.where(time < 101e-6, zero, high) + 0.1 * np.sin(2 * math.pi * 250e3 * time)
     data = {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2,
+            "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample_drive(time),
             "v(done)": np.full_like(time, 1.8 if done else 0.0)}
     for index, name in enumerate(precal_post.BITS):
         data[name] = np.full_like(time, 1.8 * ((code >> (4 - index)) & 1))
@@ -332,11 +399,19 @@ def test_startup_missing_node_fails():
         startup_post.settle_us(data, 1.8)
 
 
-def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
-    """A chain run folder: record, supply line, bank phases and band-pass sweep."""
-    time = np.arange(0, 530.05e-6, 0.1e-6)
-    out = np.select([time < 240e-6, time < 330e-6], [np.full_like(time, low), np.full_like(time, high)],
+def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12, ripple=0.0):
+    """A chain run folder: record, supply line, bank phases and band-pass sweep.
+
+    The converter's caps hold the output plus a 500 kHz ripple of the given
+    amplitude, which the samples 0.1 us before whole microseconds see at its
+    peaks. The
+    continuous output carries a kick that the samples must not see.
+    """
+    time = np.arange(0, 594.05e-6, 0.1e-6)
+    out = np.select([time < 264e-6, time < 394e-6], [np.full_like(time, low), np.full_like(time, high)],
                     0.25 * np.sin(2 * math.pi * 5e3 * time))
+    held = out + ripple * np.sin(2 * math.pi * 500e3 * time - 0.4 * math.pi)
+    sample = sample_drive(time)
     q = np.zeros_like(time)
     node = np.zeros_like(time)
     strobe = np.zeros_like(time)
@@ -349,9 +424,11 @@ def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12):
         q[(time > at - 4e-6) & (time <= at + 1e-6)] = 0.02 * (k - 4)
         step = (time > at - 31e-6) & (time <= at + 1e-6)
         node[step] = (0.03 * (k - 4) + 0.01) * np.where(pq[step] > 0.9, 1.0, -1.0)
-    names = ["time", "v(outp)", "v(outn)", "v(xdut.qp)", "v(xdut.qn)", "v(xdut.n1p)", "v(xdut.n1n)",
-             "v(pq)", "v(dump)", "v(rst_n)", "v(done)", "v(strobe)"]
-    columns = [time, 0.9 + out / 2, 0.9 - out / 2, 0.9 + q / 2, 0.9 - q / 2, 1.0 + node / 2, 1.0 - node / 2,
+    kicked = 0.8 * out
+    names = ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "v(sample)", "v(xdut.qp)", "v(xdut.qn)",
+             "v(xdut.n1p)", "v(xdut.n1n)", "v(pq)", "v(dump)", "v(rst_n)", "v(done)", "v(strobe)"]
+    columns = [time, 0.9 + kicked / 2, 0.9 - kicked / 2, 0.9 + held / 2, 0.9 - held / 2, sample,
+               0.9 + q / 2, 0.9 - q / 2, 1.0 + node / 2, 1.0 - node / 2,
                pq, dump, np.where(time > 5e-6, 1.8, 0.0), np.where(time > 167.5e-6, 1.8, 0.0), strobe]
     for index, name in enumerate(chain.BITS):
         names.append(name)
@@ -384,6 +461,26 @@ def test_chain_figures_known_answer(tmp_path):
     assert result["bp_q"] == pytest.approx(5.0, rel=0.02)
     assert result["q_settle_lsb"] == pytest.approx(0.0, abs=1e-3)
     assert result["q_dump_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert result["ripple_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chain_ripple_is_the_worst_window_spread(tmp_path):
+    # 1 mV at the sampled peaks: 2 mV p-p on 0.49 V is 0.408 %, on 0.505 V 0.396 %
+    chain_folder(tmp_path, 0.505, -0.49, ripple=1e-3)
+    result = chain.figures(str(tmp_path), 1.8)
+    assert result["ripple_pct"] == pytest.approx(0.408, rel=1e-2)
+    assert result["gain_dc"] == pytest.approx(99.5, rel=1e-3)
+    chain_folder(tmp_path, 0.49, -0.505, ripple=1e-3)
+    assert chain.figures(str(tmp_path), 1.8)["ripple_pct"] == pytest.approx(0.408, rel=1e-2)
+
+
+def test_chain_without_samples_fails(tmp_path):
+    chain_folder(tmp_path, 0.5, -0.5)
+    data = measure.read_wrdata(tmp_path / "chain_tran.dat")
+    names = [name for name in data if name != "v(sample)"]
+    write(tmp_path / "chain_tran.dat", names, [data[name] for name in names])
+    with pytest.raises(measure.MeasureError):
+        chain.figures(str(tmp_path), 1.8)
 
 
 def test_chain_error_takes_the_worst_side_in_either_order(tmp_path):

@@ -153,14 +153,25 @@ def result_share(blocks):
 
 
 def transient_record(low, high, cal=0.0):
-    time = np.linspace(0, 140e-6, 14001)
-    out = np.where(time < 70e-6, low, high) + 0.05 * np.sin(2 * math.pi * 250e3 * time)
-    return {"time": time, "v(outp)": 0.9 + out / 2, "v(outn)": 0.9 - out / 2, "v(cal)": np.full_like(time, cal)}
+    # samples at every half microsecond; the continuous output is kicked to 0.8
+    time = np.linspace(0, 200e-6, 20001)
+    out = np.where(time < 100e-6, low, high) + 0.05 * np.sin(2 * math.pi * 500e3 * time)
+    hundredth = np.round(time * 1e8).astype(int) % 100
+    sample = np.where((hundredth >= 50) & (hundredth <= 99), 1.8, 0.0)
+    return {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
+            "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample, "v(cal)": np.full_like(time, cal)}
 
 
 def test_transistor_gain_known_answer_and_sign():
     assert bench.transistor_gain(transient_record(-0.5, 0.52), 1.8) == pytest.approx(102, rel=1e-3)
     assert bench.transistor_gain(transient_record(0.52, -0.5), 1.8) == pytest.approx(-102, rel=1e-3)
+
+
+def test_transistor_gain_without_samples_fails():
+    record = transient_record(-0.5, 0.5)
+    del record["v(sample)"]
+    with pytest.raises(measure.MeasureError):
+        bench.transistor_gain(record, 1.8)
 
 
 def test_transistor_gain_fails_if_cal_rose():
