@@ -19,10 +19,11 @@ BANK_LOG = "chain_bank.log"
 BRIDGE_MV = 5.0
 # The converter samples at every whole microsecond, so its windows start and
 # end half a clock away from one.
-LOW_WINDOW = (247.5e-6, 263.5e-6)
-HIGH_WINDOW = (347.5e-6, 363.5e-6)
-SINE_START = 394e-6
-SINE_STOP = 594e-6
+LOW_WINDOW = (247.5e-6, 255.5e-6)
+HIGH_WINDOW = (339.5e-6, 347.5e-6)
+# half a 5 kHz period, from 10 us after the sine starts
+SINE_START = 358e-6
+SINE_STOP = 458e-6
 SINE_MV = 2.5
 SINE_HZ = 5e3
 CHOP_PERIOD = 4e-6

@@ -17,8 +17,8 @@ import naichop_model as model  # noqa: E402
 
 # transistor run windows, whole chop periods (model_transient.sp)
 BRIDGE_STEP = 10e-3
-LOW_WINDOW = (83.5e-6, 99.5e-6)
-HIGH_WINDOW = (183.5e-6, 199.5e-6)
+LOW_WINDOW = (83.5e-6, 91.5e-6)
+HIGH_WINDOW = (175.5e-6, 183.5e-6)
 CHOP_PERIOD = 4e-6
 
 # band-pass fit points around the chop frequency

@@ -7,9 +7,9 @@
 .include ip/naichop.spice
 .include benches/supply.inc
 
-* bridge, -5 mV to 100 us, then +5 mV
-VBPD BP BCM pwl(0 -2.5m 100u -2.5m 100.1u 2.5m)
-VBND BN BCM pwl(0 2.5m 100u 2.5m 100.1u -2.5m)
+* bridge, -5 mV to 92 us, then +5 mV
+VBPD BP BCM pwl(0 -2.5m 92u -2.5m 92.1u 2.5m)
+VBND BN BCM pwl(0 2.5m 92u 2.5m 92.1u -2.5m)
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
@@ -39,15 +39,15 @@ AOUT [D_PH D_PQ D_CAL D_STB D_DUMP D_DONE] [PH PQ CAL STROBE DUMP DONE] ctl_out
 * converter's sampler on the outputs
 .include benches/converter.inc
 
-* converter runs from the start, since CAL_EN is low
-VCEN CONVEN 0 {vdd}
+* converter bursts, from 20 us before each reading to its end
+VCEN CONVEN 0 pwl(0 0 63.5u 0 63.51u {vdd} 92u {vdd} 92.01u 0 155.5u 0 155.51u {vdd})
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1
 save time v(outp) v(outn) v(sp) v(sn) v(sample) v(cal)
-tran 10n 200u 0 20n
+tran 10n 184u 0 20n
 linearize v(outp) v(outn) v(sp) v(sn) v(sample) v(cal)
 set wr_singlescale
 set wr_vecnames

@@ -10,9 +10,12 @@ import measure  # noqa: E402
 
 # bench schedule, as in offset.sp (windows are whole chop periods)
 BRIDGE = 5e-3
-HIGH_WINDOW = (199.5e-6, 215.5e-6)
-ZERO_WINDOW = (343.5e-6, 359.5e-6)
-SETTLE_AFTER_DONE = 30e-6
+HIGH_WINDOW = (175.5e-6, 183.5e-6)
+ZERO_WINDOW = (311.5e-6, 319.5e-6)
+# The half-LSB units turn on at DONE and move the output by about 1 %. The
+# gain read here only scales the offset, so what is left of that after
+# 10 us, well under 1 %, is that share of a few microvolts.
+SETTLE_AFTER_DONE = 10e-6
 CHOP_PERIOD = 4e-6
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 
@@ -26,8 +29,8 @@ def offsets(data, vdd):
         raise measure.MeasureError(f"calibration ended at {done * 1e6:.1f} us, too late for the gain window")
 
     # The output filter rings as it settles, so the zero reading is a plain
-    # mean, taken 128 us after the step, where less than 0.1 uV at the input
-    # is left of it.
+    # mean, taken 128 us after the step, where 0.05 uV at the input is left
+    # of it at typical and 0.5 uV at slow_cold.
     zero = measure.sampled_mean(times, samples, *ZERO_WINDOW, CHOP_PERIOD)
     high = measure.sampled_mean(times, samples, *HIGH_WINDOW, CHOP_PERIOD)
     gain = (high - zero) / BRIDGE

@@ -305,9 +305,9 @@ def sample_drive(time):
 
 
 def offset_record(zero, high, done=160e-6):
-    time = np.linspace(0, 360e-6, 3601)
+    time = np.linspace(0, 320e-6, 3201)
     # a 500 kHz ripple that the samples see at alternate signs, so it averages out
-    out = np.where(time < 217e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
+    out = np.where(time < 184.5e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
     data = {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
             "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample_drive(time), "v(done)": done_level}
@@ -328,8 +328,8 @@ def test_offset_reads_the_zero_after_the_step_rings_out():
     # a ringing tail of 0.5 V from the step, 11 us decay, is below 0.1 uV at the input in the window
     data = offset_record(2e-3, 0.502)
     time = data["time"]
-    after = np.clip(time - 216e-6, 0, None)
-    tail = np.where(time > 216e-6, 0.5 * np.exp(-after / 11.25e-6) * np.cos(2 * math.pi * 14e3 * after), 0.0)
+    after = np.clip(time - 184e-6, 0, None)
+    tail = np.where(time > 184e-6, 0.5 * np.exp(-after / 11.25e-6) * np.cos(2 * math.pi * 14e3 * after), 0.0)
     data["v(sp)"] = data["v(sp)"] + tail / 2
     data["v(sn)"] = data["v(sn)"] - tail / 2
     result = offset_post.offsets(data, 1.8)
@@ -407,9 +407,9 @@ def chain_folder(folder, high, low, code=12, phase_zero=12, swept=12, ripple=0.0
     peaks. The
     continuous output carries a kick that the samples must not see.
     """
-    time = np.arange(0, 594.05e-6, 0.1e-6)
-    out = np.select([time < 264e-6, time < 394e-6], [np.full_like(time, low), np.full_like(time, high)],
-                    0.25 * np.sin(2 * math.pi * 5e3 * time))
+    time = np.arange(0, 458.55e-6, 0.1e-6)
+    out = np.select([time < 256e-6, time < 348e-6], [np.full_like(time, low), np.full_like(time, high)],
+                    0.25 + 0.25 * np.cos(2 * math.pi * 5e3 * (time - 348e-6)))
     held = out + ripple * np.sin(2 * math.pi * 500e3 * time - 0.4 * math.pi)
     sample = sample_drive(time)
     q = np.zeros_like(time)

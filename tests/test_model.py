@@ -154,8 +154,8 @@ def result_share(blocks):
 
 def transient_record(low, high, cal=0.0):
     # samples at every half microsecond; the continuous output is kicked to 0.8
-    time = np.linspace(0, 200e-6, 20001)
-    out = np.where(time < 100e-6, low, high) + 0.05 * np.sin(2 * math.pi * 500e3 * time)
+    time = np.linspace(0, 184e-6, 18401)
+    out = np.where(time < 92e-6, low, high) + 0.05 * np.sin(2 * math.pi * 500e3 * time)
     hundredth = np.round(time * 1e8).astype(int) % 100
     sample = np.where((hundredth >= 50) & (hundredth <= 99), 1.8, 0.0)
     return {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
