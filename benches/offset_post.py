@@ -10,12 +10,12 @@ import measure  # noqa: E402
 
 # bench schedule, as in offset.sp (windows are whole chop periods)
 BRIDGE = 5e-3
-HIGH_WINDOW = (175.5e-6, 183.5e-6)
-ZERO_WINDOW = (311.5e-6, 319.5e-6)
-# The half-LSB units turn on at DONE and move the output by about 1 %. The
-# gain read here only scales the offset, so what is left of that after
-# 10 us, well under 1 %, is that share of a few microvolts.
-SETTLE_AFTER_DONE = 10e-6
+HIGH_WINDOW = (199.5e-6, 207.5e-6)
+ZERO_WINDOW = (335.5e-6, 343.5e-6)
+# The last decision of the search can change the code at DONE, which moves
+# the output by several percent while the band-pass and the output filter
+# settle, so the gain is read 35 us after DONE.
+SETTLE_AFTER_DONE = 30e-6
 CHOP_PERIOD = 4e-6
 BITS = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
 

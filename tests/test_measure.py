@@ -305,9 +305,9 @@ def sample_drive(time):
 
 
 def offset_record(zero, high, done=160e-6):
-    time = np.linspace(0, 320e-6, 3201)
+    time = np.linspace(0, 344e-6, 3441)
     # a 500 kHz ripple that the samples see at alternate signs, so it averages out
-    out = np.where(time < 184.5e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
+    out = np.where(time < 208.5e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
     data = {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
             "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample_drive(time), "v(done)": done_level}
@@ -328,8 +328,8 @@ def test_offset_reads_the_zero_after_the_step_rings_out():
     # a ringing tail of 0.5 V from the step, 11 us decay, is below 0.1 uV at the input in the window
     data = offset_record(2e-3, 0.502)
     time = data["time"]
-    after = np.clip(time - 184e-6, 0, None)
-    tail = np.where(time > 184e-6, 0.5 * np.exp(-after / 11.25e-6) * np.cos(2 * math.pi * 14e3 * after), 0.0)
+    after = np.clip(time - 208e-6, 0, None)
+    tail = np.where(time > 208e-6, 0.5 * np.exp(-after / 11.25e-6) * np.cos(2 * math.pi * 14e3 * after), 0.0)
     data["v(sp)"] = data["v(sp)"] + tail / 2
     data["v(sn)"] = data["v(sn)"] - tail / 2
     result = offset_post.offsets(data, 1.8)
