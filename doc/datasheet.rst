@@ -13,7 +13,9 @@ naichop amplifies a ±5 mV resistive bridge by 100 V/V with a residual input
 offset of a few microvolts. The input is chopped at 250 kHz, gained by ten in
 a fully differential folded-cascode stage, and filtered by a gm-C band-pass
 of Q 5 centred on the chop frequency before a current-mode demodulator
-returns it to baseband. Because the band-pass passes only the fundamental of
+returns it to baseband. An output stage converts the demodulated current to
+a low-impedance voltage through a second-order 20 kHz Butterworth low-pass,
+so the outputs drive a sampling converter. Because the band-pass passes only the fundamental of
 the modulated signal, the switch spikes leave a residual of (2τ/T)²·Vs
 instead of the (2τ/T)·Vs of a wide-band chopper ("Chopper Stabilization
 Techniques. Part I: Chopper Amplifier Topologies Overview", section
@@ -42,7 +44,7 @@ The blocks are connected as shown below.
 
    CALP/CALN (5 mV)
         |
-   INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]----------> OUTP/OUTN
+   INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 20 kHz]--> OUTP/OUTN
    INN -+     ^ PH, CAL                     node 1            +-[demod_q, integrate]--[comparator]--> CMP
               |                                                    ^ PQ, DUMP          ^ STROBE
    CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DUMP DONE --[drivers]
@@ -84,7 +86,8 @@ below.
      - high: calibrate after reset; low: keep code 16
    * - OUTP, OUTN
      - output
-     - in-phase output, common mode VDD/2, 100 V/V, 1 pF load each
+     - in-phase output, common mode VDD/2, 100 V/V, low impedance; 1 pF to
+       10 Mohm, or a converter sampling 1 pF a side
    * - DONE
      - output
      - high once calibration has finished
@@ -93,8 +96,8 @@ below.
      - bank code, readable
 
 Between the controller and the analog blocks run PH and PQ (chop phases, in
-phase and 90 degrees late), CAL (input select, half-LSB units off), T4..T0,
-STROBE, DUMP (quadrature integrator reset) and CMP (high when the band-pass
+phase and 90 degrees late; PH also clocks the output stage's nulling
+loop), CAL (input select, half-LSB units off), T4..T0, STROBE, DUMP (quadrature integrator reset) and CMP (high when the band-pass
 centre lies above 250 kHz).
 
 4 Electrical characteristics
@@ -103,14 +106,16 @@ centre lies above 250 kHz).
 The table below gives the figures over the three CI corners: typical (tt,
 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot
 (ff, 1.98 V, 85 C, res and cap low), with the bridge at 500 ohm per arm and
-1 pF on each output. Min and max are over the corners and, where mismatch
+the input branch of a converter on the outputs (1 pF a side sampled at
+1 MHz, read on its caps). Min and max are over the corners and, where mismatch
 was run, over their fixed-seed samples. Typ is the typical corner, the mean
 of its samples for offsets. The view says what was simulated: extracted core
 means the whole circuit on transistors with the modulator and the gain stage
 as extracted from their layout and the other blocks as schematics with
 junction areas and estimated wire loads. CI is the whole `signoff run` that
-.ci/run made on a clean clone of commit bd065ff; make targets are records
-outside CI (doc/records.rst).
+.ci/run made on a clean clone of commit 320e5cd; make targets are records
+outside CI (doc/records.rst), made on commit bd065ff or earlier, before the
+output stage, with 1 pF on each output.
 
 .. list-table::
    :header-rows: 1
@@ -126,33 +131,33 @@ outside CI (doc/records.rst).
      - Run
    * - Gain, DC
      - after calibration
-     - 101.24
-     - 103.03
-     - 103.03
+     - 101.80
+     - 103.33
+     - 103.33
      - V/V
      - extracted core
      - CI, chain
    * - Gain at 5 kHz
      - after calibration
-     - 99.23
-     - 100.79
-     - 100.79
+     - 99.24
+     - 101.29
+     - 101.29
      - V/V
      - extracted core
      - CI, chain
    * - Full-scale error
      - ±5 mV, share of 0.5 V
-     - 1.65
-     - 3.25
-     - 3.25
+     - 1.81
+     - 3.35
+     - 3.35
      - %
      - extracted core
      - CI, chain
    * - Input offset
      - after calibration, 15 samples
-     - -2.31
-     - 0.42
-     - 1.81
+     - -0.67
+     - 0.74
+     - 4.26
      - uV
      - extracted core
      - CI, offset
@@ -182,9 +187,9 @@ outside CI (doc/records.rst).
      - make precal
    * - Calibrated gain
      - 15 mismatch samples
-     - 98.77
+     - 92.90
      -
-     - 109.60
+     - 105.73
      - V/V
      - extracted core
      - CI, offset
@@ -222,9 +227,9 @@ outside CI (doc/records.rst).
      - make records
    * - Supply current
      - typical only is bound
-     - 284.9
-     - 336.1
-     - 394.7
+     - 302.0
+     - 353.7
+     - 412.9
      - uA
      - extracted core
      - CI, chain
@@ -262,9 +267,9 @@ outside CI (doc/records.rst).
      - CI, loops
    * - Start-up settling
      - from VDD at 90 %
-     - 1.07
-     - 1.12
-     - 2.22
+     - 0.91
+     - 0.91
+     - 1.78
      - us
      - extracted core
      - CI, startup
@@ -300,27 +305,107 @@ outside CI (doc/records.rst).
      - kHz
      - schematic
      - CI, bandpass
-   * - Demodulator output offset
-     - no input, 15 samples
-     - -0.172
+   * - In-phase path output offset
+     - demodulator and output stage, no input, 15 samples
+     - -0.310
      -
-     - 0.117
+     - 0.002
      - mV
      - schematic
      - CI, demod
+   * - Gain change, 10 Mohm load
+     - against 1 pF, across the outputs
+     - -0.00003
+     - -0.00001
+     - -0.00001
+     - %
+     - schematic
+     - CI, outbuf
+   * - Gain change, converter load
+     - 1 pF a side sampled at 1 MHz, against 1 pF
+     - 0.125
+     - 0.131
+     - 0.166
+     - %
+     - schematic
+     - CI, outbuf
+   * - Sampler settling error
+     - end of the 500 ns phase, share of the output
+     - 0.0058
+     - 0.0058
+     - 0.0122
+     - %
+     - schematic
+     - CI, outbuf
+   * - Output ripple, rms
+     - full scale, 1 pF, share of the output
+     - 0.060
+     - 0.081
+     - 0.123
+     - %
+     - schematic
+     - CI, outbuf
+   * - Spread of the converter's samples
+     - p-p within a chop period, ±5 mV, share of the mean
+     - 0.061
+     - 0.086
+     - 0.196
+     - %
+     - extracted core
+     - CI, chain
+   * - Output stage offset
+     - inputs open, 15 samples
+     - -0.042
+     -
+     - 0.005
+     - mV
+     - schematic
+     - CI, demod
+   * - Phase margin, output stage DM loop
+     - sampler as load
+     - 67.8
+     - 72.3
+     - 79.2
+     - deg
+     - schematic
+     - CI, loops
+   * - Phase margin, output stage CM loop
+     - sampler as load
+     - 64.1
+     - 67.4
+     - 69.2
+     - deg
+     - schematic
+     - CI, loops
+   * - Phase margin, offset-nulling loop
+     - 
+     - 85.2
+     - 85.7
+     - 86.3
+     - deg
+     - schematic
+     - CI, loops
+   * - Phase margin, demodulator CM loop
+     - through the output stage
+     - 98.9
+     - 99.2
+     - 99.9
+     - deg
+     - schematic
+     - CI, loops
    * - Model gain
      - at the model's code
-     - 102.46
-     - 104.30
-     - 104.30
+     - 102.48
+     - 104.31
+     - 104.31
      - V/V
      - model
      - CI, model
    * - Model gain less transistor gain
      - share of the transistor gain
-     - 0.67
-     - 0.92
-     - 1.55
+     - 0.49
+     - 0.81
+     - 1.22
      - %
      - model, extracted core
      - CI, model
@@ -359,18 +444,22 @@ outside CI (doc/records.rst).
 
 Noise figures are estimates from .noise of a frozen circuit, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. The band-pass, demodulators, comparator, bias and drivers have no
-layout, so no figure includes their extracted parasitics. The crossings, the
-centre-frequency extremes and the temperature record were run on earlier
-commits with the same circuits (doc/records.rst) and were not repeated on
-commit bd065ff.
+transient. The band-pass, demodulators, output stage, comparator, bias and
+drivers have no layout, so no figure includes their extracted parasitics.
+The crossings, the centre-frequency extremes and the temperature record were
+run on earlier commits, before the output stage (doc/records.rst), and were
+not repeated on commit 320e5cd. The output stage's rows come from the outbuf
+bench (the in-phase path from a node-1 source at full scale under its three
+loads) and from the demod bench (its own offset with its inputs open).
 
 5 Typical performance curves
 ============================
 
 The curves below are drawn by doc/img/plots.py (`make plots`) from the
 records of `make records` and `make mismatch` and from the run folders of the
-CI run of section 4. The source of each is printed in its lower corner.
+CI run of commit bd065ff, before the output stage, with 1 pF on each output.
+They were not redrawn for the CI run of section 4. The source of each is
+printed in its lower corner.
 
 Figure 1 gives the calibrated gain against input frequency at the code that
 the model finds nearest zero phase at each corner. It is the model on block
@@ -471,18 +560,28 @@ resistance as the bridge.
 7.2 Output load
 ---------------
 
-OUTP and OUTN are the load resistors of a current-mode demodulator, about
-0.8 Mohm per side to the output common mode, with a capacitor across them
-that sets the output pole. They must drive a high-impedance input, such as a
-sampling ADC, with 1 pF or less per side. A resistive load RL across the
-outputs scales the gain by RL/(RL + 1.6 Mohm), and more capacitance lowers
-the gain at 5 kHz. The 0.8 Mohm follows from the demodulator's held gain and
-transconductance in the model bench's block run at typical.
+OUTP and OUTN are driven by the output stage, a fully differential
+two-stage opamp whose loop holds them at low impedance, with its own
+common-mode loop at VCM. The stage is characterized with 1 pF a side, with
+10 Mohm across the outputs, and with the input branch of a switched-capacitor
+converter: 1 pF a side sampled while CLK is high and reset to mid-rail while
+CLK is low. A converter should take its sample at the end of a clock half
+period, as that branch does, and should start once DONE is high. The
+output's chopping ripple is filtered to second order (20 kHz Butterworth),
+so an unsynchronized converter sees it as a small rms noise, and a converter
+clocked from CLK sees it as a spread of its samples within each chop period.
+The output offset of the stage is nulled by a chopper-stabilized loop
+clocked by PH, so it adds tens of microvolts at the output, a fraction of a
+microvolt at the input. The transimpedance R2 is the demodulator's old load
+resistor, so the gain is still set by resistor ratios.
 
 7.3 Supply, bias and reference
 ------------------------------
 
-The IP draws 336 uA at typical, 285 uA at slow_cold and 395 uA at fast_hot.
+The IP draws 353.7 uA at typical, 302.0 uA at slow_cold and 412.9 uA at
+fast_hot in the chain of the CI run of section 4; the specification bounds
+the typical figure only. The output stage takes 15.1 uA of it at typical and
+the bias block 2 uA more for it (`make current`, operating point).
 IBIAS takes 10 uA, which every testbench feeds from a 10 uA source to VDD.
 The calibration voltage of 5 mV is
 divided from a 1.2 V reference by kit resistors outside the IP in the
@@ -515,7 +614,8 @@ The table below gives their size.
      - 15639
      - zero DRC errors in KLayout's and Magic's decks, LVS matched
 
-The band-pass, demodulators, comparator, bias and drivers are not drawn yet.
+The band-pass, demodulators, output stage, comparator, bias and drivers are
+not drawn yet.
 They are simulated as schematics with junction areas and estimated wire
 loads. The routed controller occupies a die of 48.6 x 48.6 um on
 sky130_fd_sc_hd, with 1130 um² of cells at 56 % utilisation, in the flow
@@ -528,9 +628,9 @@ bench of the CI run.
 9 Simulation cost
 =================
 
-The CI run of section 4 took 7,081 CPU s (1.97 CPU hours) and 16.5 minutes
+The CI run of section 4 took 12,803 CPU s (3.56 CPU hours) and 30.1 minutes
 of wall time on eight cores for the whole of .ci/run, so a two-core machine
-needs about an hour. Each bench runs one ngspice thread. The table below
+needs about 107 minutes. Each bench runs one ngspice thread. The table below
 gives the wall time of each run, read from its run folder in that CI run
 with the machine full, which is close to its CPU time. Mismatch benches give
 the range over their five samples.
@@ -545,61 +645,65 @@ the range over their five samples.
      - slow_cold
      - fast_hot
    * - chain
-     - 530 us and .ac
-     - 515 s
-     - 512 s
-     - 507 s
+     - 458.5 us and .ac
+     - 731 s
+     - 702 s
+     - 712 s
    * - offset
-     - 296 us
-     - 283 to 295 s
-     - 283 to 292 s
-     - 288 to 297 s
+     - 344 us
+     - 478 to 498 s
+     - 502 to 522 s
+     - 516 to 540 s
    * - model
-     - .ac and 140 us
-     - 178 s
-     - 174 s
-     - 184 s
+     - .ac and 184 us
+     - 367 s
+     - 385 s
+     - 345 s
+   * - outbuf
+     - 120 us, three copies
+     - 114 s
+     - 122 s
+     - 120 s
    * - model_blocks
      - .ac
-     - 39 s
-     - 37 s
-     - 37 s
+     - 82 s
+     - 77 s
+     - 65 s
    * - startup
      - 40 us
-     - 22 s
-     - 21 s
-     - 23 s
+     - 46 s
+     - 49 s
+     - 48 s
+   * - demod
+     - 200 us
+     - 39 to 45 s
+     - 37 to 47 s
+     - 39 to 47 s
    * - noise
      - .noise
-     - 20 s
-     - 19 s
-     - 20 s
-   * - demod
-     - 140 us
-     - 11 to 12 s
-     - 12 to 14 s
-     - 12 to 14 s
+     - 35 s
+     - 40 s
+     - 30 s
    * - loops
      - .ac
-     - 10 s
-     - 8 s
-     - 7 s
+     - 28 s
+     - 29 s
+     - 26 s
    * - bandpass, chop_in
      - .ac, .op
-     - 1 s or less
-     - 1 s or less
-     - 1 s or less
+     - 3 s or less
+     - 3 s or less
+     - 3 s or less
    * - flow
      - stock flow, two threads
-     - 69 s
+     - 75 s
      -
      -
    * - logic
      - Icarus
-     - 7 s
+     - 6 s
      -
      -
 
-The three planted faults of this configuration took 78 s and the drawn
-core's configuration (DRC, LVS, extraction, its loops and its fault) about
-15 s.
+The three planted faults of this configuration took 143 s. The current
+bench (`make current`) carries no row, so `signoff run` does not run it.

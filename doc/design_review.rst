@@ -15,7 +15,11 @@ specification, made without simulation. Cases S1 to S3 come from reading the
 netlists, benches and waveforms of the first whole circuit, and cases V1 to
 V5 from a review of the plan for the drawn core, the model, the logic and the
 datasheet. Cases Q1 to Q3 come from the review of the integrate-and-dump
-quadrature reading (section 3), made before it was built. Each row gives the
+quadrature reading (section 3), made before it was built. Cases U1 and U6
+come from a review of the signed-off amplifier worked through what a sensor
+chip does with it, W2 from the review of the plan that followed, and O1 to
+O5 from the review of the output stage (section 4), made before it was
+built. Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 whether that test exists and what it has shown. Section 2 gives the runs.
 
@@ -209,8 +213,10 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - A model fault that cannot be caught.
      - A row of the project's own (model_gain_cal) on the model's calibrated
        gain, 90 to 110 V/V, on the light bench model_blocks.
-     - The fault demod_load_half (the in-phase load at half length) takes
-       that figure to 51.3 to 52.2 V/V; caught in CI.
+     - The fault demod_load_half (the in-phase load at half length) took
+       that figure to 51.3 to 52.2 V/V in the CI run of commit bd065ff.
+       With the load now the output stage's transimpedance, the same slip
+       is the fault outbuf_feedback_half (R2 at half length).
    * - V4
      - The model bench and its fault leave little CPU time for extraction.
      - CI over its time.
@@ -250,6 +256,80 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - The budget was optimistic.
      - The row q_settle is set at 0.15 LSB from the corrected figure.
      - chain.q_settle_lsb at every CI corner.
+   * - U1
+     - OUTP and OUTN were the demodulator's 0.74 Mohm load resistors. A
+       10 Mohm differential load gave about 89 V/V at typical, and the
+       input branch of a switched-capacitor converter (1 pF a side sampled
+       at 1 MHz, reset to mid-rail) 28.5 V/V in a chain run of the old
+       output with that sampler.
+     - Breaks the gain rows in use.
+     - The output stage outbuf: a current-input multiple-feedback low-pass
+       around a fully differential two-stage opamp, with the old load
+       resistor as its transimpedance. The whole-circuit benches load the
+       outputs with the converter's sampler and read its caps.
+     - The project's rows outbuf_load_10meg, outbuf_load_sampler and
+       outbuf_settle (outbuf bench) and every chain, offset and model row,
+       read on the sampler, at every CI corner.
+   * - U6
+     - The single 30 kHz pole left 31 to 45 mV p-p of 500 kHz ripple on
+       the 0.5 V output (11 to 15 mV rms) at full scale.
+     - A converter sees it as noise or as a phase-dependent gain.
+     - A second-order Butterworth low-pass at 20 kHz in the output stage. At
+       30 kHz a converter sampling in step with the chop could see up to
+       0.48 % p-p at its worst phase, at 20 kHz at most 0.21 %.
+     - The rows outbuf_ripple (rms of the continuous output, 0.3 %, aim
+       0.05 % as a stretch row) and ripple (spread of the chain's samples
+       within a chop period, 0.3 %).
+   * - W2
+     - With the sampler attached, a time average of the output includes its
+       kicks and reads the output low.
+     - Gain figures on an artefact.
+     - Every gain and offset figure of the whole circuit reads the sampler's
+       caps at the end of each sampling phase, averaged over whole chop
+       periods; the 5 kHz fit uses the same samples.
+     - The project's measurement tests (tests/test_measure.py,
+       tests/test_outbuf.py) hold a kicked continuous output that the
+       readers must not see.
+   * - O1
+     - The sampler's transmission gates, at minimum size, measured 3.4 Mohm
+       at 0.81 V at slow_cold, so the 1 pF was not reset in 500 ns.
+     - Voids every sampled figure at slow_cold.
+     - nfet_01v8_lvt W 2 with pfet_01v8_lvt W 4, L 0.35 in the converter's
+       gates: under 5.1 kohm from 0.45 to 1.2 V at slow_cold.
+     - A probe of the gate at slow_cold; every sampled row at slow_cold.
+   * - O2
+     - A current-into-MIM integrator in the nulling loop has a DC gain of
+       about 145, which leaves a residual of mV at the output unless its
+       capacitor is hundreds of pF.
+     - Breaks the output offset budget.
+     - The nulling amplifier is folded and cascoded with its pair, fold
+       sources and lower sources all inside the choppers, integrating on
+       6 pF, with its unity gain near 10 kHz.
+     - The row outbuf_offset (0.3 mV, five samples at every corner) and
+       pm_outbuf_null.
+   * - O3
+     - Plain Miller compensation reaches only 27 to 53 degrees within the
+       current budget.
+     - Breaks the 60 degree rows of the output stage.
+     - A res_high_po nulling resistor in series with the Miller capacitor.
+     - The row pm_outbuf_dm at every CI corner, with the sampler's switch
+       and cap as load.
+   * - O4
+     - Taking the load out of the demodulator removes the grounded caps on
+       which its common-mode loop relied.
+     - Breaks the common-mode phase margin.
+     - The two 16 x 16 um MIMs stay on the demodulator's outputs, and the
+       floating filter capacitor is trimmed for them.
+     - The row pm_demod_cm (60 degrees) at every CI corner.
+   * - O5
+     - A slow nulling loop must settle from an operating point that holds
+       the chop still, which would add about 1 ms to every whole-circuit
+       run.
+     - CI over its time.
+     - Nulling loop unity gain near 10 kHz, and the converter runs only
+       after DONE.
+     - The demod bench's drift figures, and the CPU time of the CI run
+       (section 2).
 
 2 Runs
 ======
@@ -298,6 +378,30 @@ case by case (typical, slow_cold, fast_hot):
 - V2 and V3: all four planted faults were caught in that run.
 - Q1 to Q3: as D3; pm_demod_q_cm_deg 87.0, 87.1 and 86.6 degrees.
 
+The cases of the output stage were run in the whole `signoff run` that
+.ci/run made on a clean clone of commit 320e5cd, which ended SIGNOFF PASS
+for both configurations, with the converter's sampler on the outputs of
+every whole-circuit bench (typical, slow_cold, fast_hot):
+
+- U1: gain_change_10meg_pct -0.00001, -0.00003 and -0.00001 %,
+  gain_change_sampler_pct 0.132, 0.167 and 0.125 %, settle_error_pct
+  0.0058, 0.0085 and 0.0122 %; gain_dc on the samples 103.33, 101.80 and
+  102.00 V/V and gain_5k 101.29, 99.24 and 100.14 V/V. Met. Before the
+  output stage, a chain at typical with a first version of the sampler on
+  the old output (commit 96e4716 with the sampler added, outside CI) gave
+  28.5 V/V.
+- U6: ripple_rms_pct of the continuous output 0.081, 0.060 and 0.123 %
+  against 0.3 %, and ripple_pct of the chain's samples 0.086, 0.196 and
+  0.061 %. Met; the aim of 0.05 % rms is not.
+- W2: the project's tests of the readers passed in that run.
+- O1: every sampled row was met at slow_cold.
+- O2: outbuf_vos_mv -0.042 to 0.005 mV over fifteen samples against
+  0.3 mV; the in-phase path's vos_out_mv -0.310 to 0.002 mV against 0.5 mV.
+- O3, O4: pm_outbuf_dm 72.3, 79.2 and 67.8 degrees, pm_outbuf_cm 67.4, 69.2
+  and 64.1, pm_demod_cm 99.2, 99.9 and 98.9.
+- O5: pm_outbuf_null 85.7, 85.2 and 86.3 degrees at about 10 kHz. The CPU
+  time of the run is in the README, section 5.
+
 3 Review of the integrate-and-dump quadrature reading
 =====================================================
 
@@ -313,3 +417,22 @@ edge eight clocks before the strobe, DUMP high again one clock after it, high
 through reset, with CAL_EN low and after DONE), ripple cancellation over
 whole chop periods, recovery from a saturated integrator within the dump,
 charge injection and kickback, and the in-phase path, which is unchanged.
+
+4 Review of the output stage
+============================
+
+The output stage adds a block, a signal between blocks (PH into outbuf) and
+a new load for every whole-circuit bench, so it was reviewed before it was
+built. The review read only the specification and a description of the
+change (the multiple-feedback filter around a two-stage opamp, the
+chopper-stabilized nulling loop, the 20 kHz corner and the converter's
+sampler). It was made with hand calculations, four ngspice operating points
+of kit devices (an nfet_01v8_lvt pair and pfet headroom, the transmission
+gate's resistance, gm and gds at 0.5 uA) and one Python solve of the filter
+with a finite-gain opamp. No whole circuit was simulated in it. It found O1
+to O5. It found sound the opamp's headroom at slow_cold (tail at 0.23 V, the
+output swing of 0.56 to 1.06 V), the filter algebra and its ripple figures,
+the kick settling once O1 is mended, the cancellation of the sampler's kicks
+in the nulling amplifier's demodulation, the charge injection of its input
+chopper (about 0.4 uV at the input), the trim range, the output noise, the
+gain set by R2 and the current budget (about 357 uA at typical in all).

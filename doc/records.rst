@@ -14,7 +14,9 @@ those of commit bd065ff. Every run simulates the drawn
 modulator and gain stage as extracted (Magic's extraction with parallel
 fingers merged) and the other blocks as schematics with junction areas and
 estimated wire loads. Each figure below was printed by the run named, and
-failures are listed with the rest.
+failures are listed with the rest. Sections 1 to 8 come from before the
+output stage, with 1 pF on each output, and were not repeated with it;
+section 9 gives the output stage's own benches at the crossings.
 
 1 Crossings
 ===========
@@ -492,3 +494,57 @@ Their outputs are not kept.
   on two typical samples gave a zero reading of 1.111 and 1.240 uV over 328
   to 344 us, against 1.959 and 2.084 uV from the window mean at 280 to 296 us
   and 1.108 and 1.231 uV from its extrapolation.
+
+9 Output stage at the crossings
+===============================
+
+The outbuf and loops benches of commit 320e5cd ran once at the three
+crossings of section 1 (`signoff sim crossings/crossings.toml BENCH --corner
+NAME`). Every row that these benches carry was met, and the gain-stage,
+band-pass and quadrature loops repeated the figures of section 1 within
+0.2 degrees. The table below gives the output stage's figures;
+the ripple's aim of 0.05 % rms was missed at all three, as at the CI corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss, -40 C, passives low
+     - ff, 1.62 V, 85 C
+     - ff, 85 C, passives high
+   * - gain_change_10meg_pct (%)
+     - -0.00001
+     - -0.00001
+     - -0.00005
+   * - gain_change_sampler_pct (%)
+     - 0.148
+     - 0.143
+     - 0.146
+   * - settle_error_pct (%)
+     - 0.0072
+     - 0.0029
+     - 0.0022
+   * - ripple_rms_pct (%)
+     - 0.156
+     - 0.072
+     - 0.057
+   * - pm_outbuf_dm_deg (deg)
+     - 73.8
+     - 71.2
+     - 74.1
+   * - pm_outbuf_cm_deg (deg)
+     - 64.5
+     - 66.6
+     - 70.1
+   * - pm_outbuf_null_deg (deg)
+     - 87.0
+     - 85.3
+     - 84.0
+   * - pm_demod_cm_deg (deg)
+     - 104.4
+     - 97.5
+     - 96.5
+
+The demod bench, with the output stage's offset under mismatch, and the
+whole-circuit benches were not run at the crossings.

@@ -10,7 +10,10 @@ naichop is a chopper-stabilized bridge-sensor amplifier for SKY130 with a
 gain of 100 V/V on a ±5 mV bridge. The input is modulated at 250 kHz, gained
 by ten in a fully differential folded-cascode stage and filtered by a gm-C
 band-pass of Q 5 centred on the chopping frequency. A current-mode
-demodulator returns the signal to baseband. Because the band-pass passes only
+demodulator returns the signal to baseband as a current, and an output stage
+turns it into a low-impedance voltage through a second-order 20 kHz
+Butterworth low-pass, so the outputs drive a sampling converter without the
+chopping ripple. Because the band-pass passes only
 the fundamental of the modulated signal, the spikes of the input switches
 leave a residual of (2τ/T)²·Vs instead of the wide-band (2τ/T)·Vs.
 
@@ -44,7 +47,7 @@ The blocks are connected as shown below.
 ```
  CALP/CALN (5 mV)
       |
- INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]----------> OUTP/OUTN
+ INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 20 kHz]--> OUTP/OUTN
  INN -+     ^ PH, CAL                     node 1            +-[demod_q, integrate]--[comparator]--> CMP
             |                                                    ^ PQ, DUMP          ^ STROBE
  CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DUMP DONE --[drivers]
@@ -54,42 +57,57 @@ The blocks are connected as shown below.
 ## 3 Results
 
 Every figure below was printed, at the corner named, by the whole `signoff
-run` that .ci/run made on a clean clone of commit bd065ff (2026-12-25), which
+run` that .ci/run made on a clean clone of commit 320e5cd (2026-12-25), which
 ended SIGNOFF PASS for both configurations. In that run the modulator and the
 gain stage are simulated as extracted from their layout (Magic's extraction
 with parallel fingers merged) and every other block as a schematic with
 junction areas and estimated wire loads; chop_in_ron is the modulator alone,
-extracted. The model rows are the model on block runs of the same netlists,
-compared with a whole-circuit transient. Each row gives the bench that made
-the figure. Rows of the offset and demod benches give the smallest and
-largest of five fixed-seed mismatch samples.
+extracted. The whole-circuit benches (chain, offset, the model's transient)
+load OUTP and OUTN with a converter's input branch, 1 pF a side sampled at
+1 MHz, and read its caps at the end of each sampling phase. The outbuf bench
+runs the in-phase path from a node-1 source under its three loads. The model
+rows are the model on block runs of the same netlists, compared with a
+whole-circuit transient. Each row gives the bench that made the figure. Rows
+of the offset and demod benches give the smallest and largest of five
+fixed-seed mismatch samples.
 
 | Figure                          | Limit            | typical         | slow_cold       | fast_hot        | Bench        |
 |---------------------------------|------------------|-----------------|-----------------|-----------------|--------------|
-| fullscale_error_pct (%)         | ≤ 10             | 3.25            | 1.65            | 1.81            | chain        |
-| gain_dc (V/V)                   | 90 to 110        | 103.03          | 101.24          | 101.70          | chain        |
-| gain_5k (V/V)                   | 90 to 110        | 100.79          | 99.23           | 99.53           | chain        |
-| idd_ua (uA)                     | ≤ 400, typical   | 336.06          | 284.85          | 394.72          | chain        |
+| fullscale_error_pct (%)         | ≤ 10             | 3.35            | 1.81            | 2.02            | chain        |
+| gain_dc (V/V)                   | 90 to 110        | 103.33          | 101.80          | 102.00          | chain        |
+| gain_5k (V/V)                   | 90 to 110        | 101.29          | 99.24           | 100.14          | chain        |
+| ripple_pct (%)                  | ≤ 0.3 (own)      | 0.086           | 0.196           | 0.061           | chain        |
+| idd_ua (uA)                     | ≤ 400, typical   | 353.67          | 301.97          | 412.90          | chain        |
+| idd_ua, budget (uA)             | ≤ 385 (own)      | 353.67          |                 |                 | chain        |
 | cal_time_us (us)                | ≤ 200            | 162.5           | 162.5           | 162.5           | chain        |
 | cal_code, ac_code               |                  | 12, 12          | 4, 4            | 23, 23          | chain        |
 | code_error_lsb (LSB)            | -1 to 1          | 0               | 0               | 0               | chain        |
 | q_settle_lsb (LSB)              | ≤ 0.15 (own)     | 0.032           | 0.029           | 0.087           | chain        |
 | q_dump_lsb (LSB)                | ≤ 0.05 (own)     | 0.006           | 0.012           | 0.005           | chain        |
-| vos_uv (uV)                     | -30 to 30        | -1.73 to 1.23   | -1.48 to 1.81   | -2.31 to 1.57   | offset       |
-| gain_cal (V/V)                  |                  | 100.8 to 109.0  | 98.8 to 109.6   | 100.6 to 105.8  | offset       |
-| vos_out_mv (mV)                 | ±0.5 (own)       | -0.133 to 0.090 | -0.128 to 0.085 | -0.172 to 0.117 | demod        |
+| vos_uv (uV)                     | -30 to 30        | -0.11 to 3.15   | -0.67 to 2.58   | 0.19 to 4.26    | offset       |
+| gain_cal (V/V)                  |                  | 97.2 to 105.4   | 92.9 to 105.7   | 96.8 to 102.5   | offset       |
+| vos_out_mv (mV)                 | ±0.5 (own)       | -0.216 to -0.026 | -0.310 to 0.002 | -0.185 to -0.048 | demod       |
+| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.027 to -0.005 | -0.042 to 0.002 | -0.031 to 0.005 | demod       |
+| gain_change_10meg_pct (%)       | ±0.5 (own)       | -0.00001        | -0.00003        | -0.00001        | outbuf       |
+| gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.132           | 0.167           | 0.125           | outbuf       |
+| settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0058          | 0.0085          | 0.0122          | outbuf       |
+| ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.081           | 0.060           | 0.123           | outbuf       |
 | en_250k_nv (nV/rtHz)            | ≤ 40             | 31.19           | 28.45           | 32.76           | noise        |
 | pm_gain_dm_deg (deg)            | ≥ 50             | 60.1            | 56.5            | 64.0            | loops        |
 | pm_gain_cm_deg (deg)            | ≥ 50             | 60.4            | 62.3            | 59.4            | loops        |
 | pm_filter_deg (deg)             | ≥ 50             | 52.3            | 58.1            | 62.2            | loops        |
+| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 72.3            | 79.2            | 67.8            | loops        |
+| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 67.4            | 69.2            | 64.1            | loops        |
+| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.7            | 85.2            | 86.3            | loops        |
+| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 99.2            | 99.9            | 98.9            | loops        |
 | t0_gain_dm                      | ≥ 14 (own)       | 19.2            | 23.6            | 15.5            | loops        |
-| settle_us (us)                  | ≤ 20             | 1.12            | 2.22            | 1.07            | startup      |
+| settle_us (us)                  | ≤ 20             | 0.91            | 1.78            | 0.93            | startup      |
 | ron_n_ohm (ohm)                 | ≤ 200 (own)      | 38.2            | 157.9           | 25.9            | chop_in      |
 | bp_q                            | 4.5 to 5.5 (own) | 5.01            | 5.05            | 4.94            | bandpass     |
-| gain_model (V/V)                |                  | 104.30          | 103.10          | 102.46          | model        |
-| gain_transistor (V/V)           |                  | 103.34          | 101.53          | 101.79          | model        |
-| gain_error_pct (%)              | -2 to 2          | 0.92            | 1.55            | 0.67            | model        |
-| gain_model (V/V)                | 90 to 110 (own)  | 104.30          | 103.10          | 102.46          | model_blocks |
+| gain_model (V/V)                |                  | 104.31          | 103.12          | 102.48          | model        |
+| gain_transistor (V/V)           |                  | 103.48          | 101.88          | 101.98          | model        |
+| gain_error_pct (%)              | -2 to 2          | 0.81            | 1.22            | 0.49            | model        |
+| gain_model (V/V)                | 90 to 110 (own)  | 104.31          | 103.12          | 102.48          | model_blocks |
 | cases, failures                 | ≥ 32, 0          | 75, 0           |                 |                 | logic        |
 | unknown_outputs                 | 0                | 0               |                 |                 | logic        |
 | route_violations                | 0                | 0               |                 |                 | flow         |
@@ -101,41 +119,47 @@ Magic's own extraction: zero DRC errors in both decks, both cells matched in
 LVS, and the core rows on the gain stage's loops were met at the three
 corners. All four planted faults were caught: the band-pass damping
 resistors at half length took bandpass_q to 3.57 to 3.59, a modulator gate
-wired to the wrong drive failed LVS, the in-phase demodulator's load at half
-length took the model's gain to 51.3 to 52.2 V/V, and the search's keep
-decision inverted failed 73 of the 75 logic cases.
+wired to the wrong drive failed LVS, the output stage's transimpedance
+resistors at half length took the model's gain to 51.3 to 52.2 V/V, and the
+search's keep decision inverted failed 73 of the 75 logic cases.
 
-Every row of the specification is met at every corner. The offset stretch
-of 10 uV is met at every corner and the noise stretch of 25 nV/rtHz at none.
-The rows marked own are the project's, from the design review. The
-datasheet (doc/datasheet.rst) gives the electrical characteristics with the
-records outside CI, the curves, operation, application information and
-layout, and doc/records.rst gives the records themselves.
+Every row of the specification and every row of the project's own is met at
+every corner. The offset stretch of 10 uV is met at every corner, the noise
+stretch of 25 nV/rtHz at none, and the output ripple's aim of 0.05 % rms
+(a stretch row) at none. The rows marked own are the project's, from the
+design reviews. The datasheet (doc/datasheet.rst) gives the electrical
+characteristics with the records outside CI, the curves, operation,
+application information and layout, and doc/records.rst gives the records
+themselves.
 
 ### Supply current by block
 
 The table below gives each block's current from VDD at typical, from the
 operating point of the `current` bench (bridge at zero, code 12, switches
-held still as after calibration). The bias block's figure includes the four
-10 uA references that it sources into the other blocks' own diodes. The
-switching current of the drivers is not in an operating point, and is the
-difference to the chain's transient mean (idd_ua).
+held still as after calibration), run by `make current` on the design before
+the output stage (commit 96e4716) and with it (commit 320e5cd); `signoff
+run` does not run that bench, since no row reads it. The bias block's figure includes the
+references that it sources into the other blocks' own diodes, the output
+stage's 2 uA among them. The switching current of the drivers is not in an
+operating point; it is the difference to the chain's transient mean
+(idd_ua, 336.06 uA before and 353.67 uA with the output stage, CI runs of
+section 3).
 
-| Block         | Instance | typical (uA) |
-|---------------|----------|--------------|
-| bias          | XBIAS    | 57.16        |
-| gain_stage    | XGAIN    | 148.1        |
-| bandpass      | XBP      | 118.1        |
-| demod         | XDMI     | 5.88         |
-| demod_q       | XDMQ     | 5.88         |
-| comparator    | XCMP     | 0.001        |
-| drivers       | XDRV     | 0.012        |
-| chop_in       | XCHOP    | 0.000        |
-| total         |          | 335.2        |
+| Block         | Instance | before (uA) | with outbuf (uA) |
+|---------------|----------|-------------|------------------|
+| bias          | XBIAS    | 57.16       | 59.66            |
+| gain_stage    | XGAIN    | 148.1       | 148.1            |
+| bandpass      | XBP      | 118.1       | 118.1            |
+| demod         | XDMI     | 5.88        | 5.86             |
+| demod_q       | XDMQ     | 5.88        | 5.88             |
+| outbuf        | XOUT     |             | 15.1             |
+| comparator    | XCMP     | 0.001       | 0.001            |
+| drivers       | XDRV     | 0.012       | 0.012            |
+| chop_in       | XCHOP    | 0.000       | 0.000            |
+| total         |          | 335.2       | 352.8            |
 
-The chain's transient mean at typical was 336.06 uA in the CI run of
-commit bd065ff. The typical total is held to 385 uA as the output stage and
-the high-impedance input are added, against the specification's 400 uA.
+The typical total is held to 385 uA (the project's row supply_budget), so
+that the high-impedance input still fits under the specification's 400 uA.
 
 ## 4 Use
 
@@ -183,23 +207,37 @@ kept in doc/records.rst.
 
 ## 5 Simulation cost
 
-The CI run of section 3 took 7,081 CPU s (1.97 CPU hours) and 16.5 minutes of
-wall time on eight cores, inside the budget of 3.5 CPU hours and the aim of
-30 minutes. The datasheet, section 9, gives the cost of every bench. Three
-changes made room for the model bench: the chain's bank sweep runs on its
-own after the whole-circuit transient, which a 120 us probe showed 27 %
-cheaper without the sweep's copy of the gain stage and band-pass; the offset
-at code 16 before calibration left the offset bench for `make precal`; and
-the offset bench reads the calibrated gain first, right after DONE, and ends
-at 296 us instead of 440 us. The earlier CI runs of commits 6d78384 and
-95b4366 took 14,971 and 15,898 CPU s, their chains 1,358 to 1,488 s each
-against 507 to 515 s here. By those runs' own figures the changes save about
-4,500 s and the new benches add about 800 s, so they explain about 3,700 of
-the 7,900 s between the runs. The rest is not explained by any change of the
-project, and its cause is not known: the offset bench ran at 0.96 to 1.0 s
-per simulated microsecond in this run, against 1.25 to 1.75 in the run of
-commit 6d78384, on decks that differ only in their bridge waveform and
-length.
+The CI run of section 3 took 12,803 CPU s (3.56 CPU hours) and 30.1 minutes
+of wall time on eight cores for the whole of .ci/run. That is over the
+budget of 3.5 CPU hours by about 200 s, and on a two-core machine it would
+take about 107 minutes against CI's limit of 120. The datasheet, section 9,
+gives the cost of every bench.
+
+The output stage and the converter's sampler made every whole-circuit run
+dearer. A 40 us probe of the amplifier at typical (CAL_EN low, outside CI)
+took 22.3 CPU s before the output stage, 26.3 s with it and 1 pF a side, and
+34.8 s with the converter sampling. The whole run of commit 28d0270, with
+the converter on from DONE, took 15,227 CPU s, its chains 956 to 1,036 s
+and its offset samples 515 to 665 s, against 507 to 515 s and 283 to 297 s
+in the run of commit bd065ff (7,081 CPU s). Three attempts brought it down:
+
+1. The converter's sampler lost its non-overlap generator and starts at
+   DONE (commit 28d0270), which took the probe from 45.0 to 34.8 s.
+2. The converter runs in bursts from 20 us before each reading (commit
+   79eef64). A chain at typical took 870 s against 915 s without the
+   bursts, both on a machine shared with other runs; an offset sample
+   showed no saving.
+3. Shorter read windows (two chop periods), the chain's 5 kHz sine started at
+   its peak and fitted over half a period, and the model transient cut to
+   184 us (commits 79eef64 and 320e5cd). The run of commit 79eef64 took
+   11,585 CPU s, but read the calibrated gain before the last code change
+   had settled (doc/failures.rst, section 8); reading it 35 us after DONE
+   again added about 1,200 s.
+
+The offset bench is now 61 % of the run: fifteen samples of 478 to 540 s,
+each 344 us of whole-circuit transient, of which the calibration takes
+164 us and the settling of the output filter after the step to zero
+128 us. The savings left are in that bench.
 
 ## 6 Deviations and open items
 
@@ -227,4 +265,23 @@ The design departs from its plan in the points below.
   steady across the release of RST_N.
 - The input noise meets the row of 40 nV/rtHz but not the stretch of 25 at
   any corner. No attempt at the stretch has been made.
-- The band-pass, demodulators, comparator, bias and drivers are not drawn.
+- The output stage's corner is 20 kHz, not the 30 kHz of the plan, so that
+  a converter clocked from CLK sees at most about 0.2 % p-p of ripple in its
+  samples at any sampling phase. Its output settles more slowly (about
+  11 us of decay), and the benches read later after each step.
+- The output stage's common mode is held by a degenerated loop of low DC
+  gain. In block runs of the output stage under mismatch it sat 3 to 11 mV
+  off VCM, and 118 mV high in one sample at slow_cold. No CI row reads the
+  output common mode.
+- The converter's sampler in the benches has no non-overlap generator: its
+  sampling and reset gates cross within one inverter delay. It runs in
+  bursts, from 20 us before each reading to its end, because a 40 us
+  probe of the amplifier ran about 30 % slower with it sampling than with
+  1 pF (doc/failures.rst, section 8). The records of the held code,
+  the quadrature step and the spikes keep the plain 1 pF load.
+- The chain fits its 5 kHz gain over half a period, to hold the CPU time.
+- CI took 3.56 CPU hours, over the budget of 3.5 (section 5).
+- The output stage's own bench and loops ran at the crossings (doc/records.rst,
+  section 9); the demod bench and the whole-circuit benches did not.
+- The band-pass, demodulators, output stage, comparator, bias and drivers
+  are not drawn.
