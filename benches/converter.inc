@@ -8,12 +8,12 @@
 * sampling drive.
 
 .subckt conv_inv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2:1 for equal edges
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives four switch gates in under 1 ns
 .ends conv_inv
 
 .subckt conv_nor2 A B Y VDD VSS
-XMPA Y A M   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPA Y A M   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ series pair, twice the inverter width
 XMPB M B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,8 +48,8 @@ XSWP OUTP SP   SAMPLE SAMPB  VDD VSS conv_tg
 XSWN OUTN SN   SAMPLE SAMPB  VDD VSS conv_tg
 XRSP SP   VMID SAMPB  SAMPLE VDD VSS conv_tg
 XRSN SN   VMID SAMPB  SAMPLE VDD VSS conv_tg
-XCSP SP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCSN SN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCSP SP   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF with the kit's 0.15 um edge
+XCSN SN   VSS  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ as XCSP
 
 .ends sampler
 

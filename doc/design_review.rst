@@ -326,8 +326,8 @@ whether that test exists and what it has shown. Section 2 gives the runs.
        the chop still, which would add about 1 ms to every whole-circuit
        run.
      - CI over its time.
-     - Nulling loop unity gain near 10 kHz, and the converter runs only
-       after DONE.
+     - Nulling loop unity gain near 10 kHz, and the benches' converter
+       runs in bursts from 20 us before each reading.
      - The demod bench's drift figures, and the CPU time of the CI run
        (section 2).
 
