@@ -124,12 +124,12 @@ qstep: rtl layout $(PYENV)
 # calibration at one temperature, gain and offset 10 C away
 # (make temperature REUSE=--reuse reads the calibrations of an earlier run)
 temperature: rtl layout $(PYENV)
-	python3 benches/temperature.py $(REUSE) | tee build/temperature.log
+	python3 records/temperature.py $(REUSE) | tee build/temperature.log
 
 # offset bench on more fixed-seed samples at the corner of widest spread
 mismatch: rtl layout $(PYENV)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
-	python3 benches/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
+	python3 records/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
 		vos_uv gain_cal cal_code | tee -a build/mismatch.log
 
 # offset at code 16 before calibration, five samples at each CI corner
@@ -141,7 +141,7 @@ precal: rtl layout $(PYENV)
 	for corner in $(PRECAL_CORNERS); do \
 		signoff sim crossings/crossings.toml precal --corner $$corner --samples $(PRECAL_RUNS) \
 			> build/precal/$$corner.log || exit 1; \
-		python3 benches/mismatch_summary.py build/signoff/crossings.sim.precal/spec/precal $$corner $(PRECAL_RUNS) \
+		python3 records/mismatch_summary.py build/signoff/crossings.sim.precal/spec/precal $$corner $(PRECAL_RUNS) \
 			vos_precal_uv gain_precal | tee -a build/precal/summary.log || exit 1; \
 	done
 

@@ -134,7 +134,7 @@ def run(command, folder, log_name):
 
 
 def simulate(folder, bench):
-    source = os.path.join(ROOT, "benches", bench + ".sv")
+    source = os.path.join(ROOT, "tb", bench + ".sv")
     image = os.path.join(folder, bench + ".vvp")
     run(["iverilog", "-g2012", "-s", bench, "-o", image, source, CONTROLLER], folder, bench + ".compile.log")
     return run(["vvp", "-n", image], folder, bench + ".log")

@@ -95,7 +95,7 @@ the block testbenches at the corner named; chain notes from the whole circuit.
 
 1. The gain at 5 kHz was 89.66 V/V at slow_cold in the chain run of the
    schematic, against 90 to 110, with the search ending at code 3 where zero
-   phase lies nearest code 4. An earlier form of benches/qstep.sp, which
+   phase lies nearest code 4. An earlier form of records/qstep.sp, which
    steps the code from 8 to 4, showed at slow_cold the node-1 quadrature
    phasor settling with about 5.6 us and the filtered quadrature output with
    about 7 us more, so 4 % of the step was left at the strobe. The quadrature demodulator was turned into an

@@ -141,11 +141,11 @@ the lowest extreme and gain_dc 1.7 % below 110 V/V at the highest.
 ===============================
 
 `make temperature` calibrated with the chain bench at one temperature and
-then ran benches/held.sp 10 C away, with the found code on T4..T0 from bench
+then ran records/held.sp 10 C away, with the found code on T4..T0 from bench
 sources, CAL low and DUMP high as the controller holds them after DONE. It
 reads gain_dc, gain_5k and the output offset at zero input (no mismatch), and
 the band-pass phase at 250 kHz of every code. The calibrations and held-code runs were
-made by that target; the table below was printed by `benches/temperature.py
+made by that target; the table below was printed by `records/temperature.py
 --reuse` from their logs, after its worst-calibration rule was corrected, and
 gives each case, with the phase that the calibrated code leaves at the calibration
 temperature (cal_deg) and at the measurement temperature (phase_deg).
@@ -250,7 +250,7 @@ a change of 16 C.
 `make mismatch` ran the offset bench of commit bd065ff on 20 fixed-seed
 mismatch samples at slow_cold, the CI corner whose samples spread widest
 before calibration. Every sample met the offset row (30 uV) and its stretch
-(10 uV). The table below was printed by benches/mismatch_summary.py from the
+(10 uV). The table below was printed by records/mismatch_summary.py from the
 samples' figures.
 
 .. list-table::
@@ -285,7 +285,7 @@ the settling that this bench now removes.
 5 Quadrature step
 =================
 
-benches/qstep.sp drives the logic from bench sources with the calibration
+records/qstep.sp drives the logic from bench sources with the calibration
 input selected, steps the code from 8 to 4 at 40 us and opens an integration
 window 23.5 us into each 32 us step as the controller does. `make qstep
 CORNER=slow_cold` on the circuits of commit 600437b printed a reading of 193.5 mV at code 8,
@@ -305,8 +305,8 @@ and its output is not kept.
 
 `make records` ran the model's block bench (model_blocks) at the three CI
 corners and at six temperatures with the code held, the frozen-path noise
-spectrum (benches/noise_spectrum.sp) at the three corners and the spike bench
-(benches/spike.sp) on five mismatch samples at typical, all on the benches of
+spectrum (records/noise_spectrum.sp) at the three corners and the spike bench
+(records/spike.sp) on five mismatch samples at typical, all on the benches of
 commit bd065ff, and applied the model (model/naichop_model.py) to them. Every
 figure in this section comes from the model on those block runs, except the
 spike heights, which the spike bench measured on the whole circuit. The
@@ -451,7 +451,7 @@ from other sources.
 7 Offset before calibration
 ===========================
 
-`make precal` ran benches/precal.sp of commit bd065ff on five fixed-seed
+`make precal` ran records/precal.sp of commit bd065ff on five fixed-seed
 mismatch samples at each CI corner. The bench releases RST_N with CAL_EN
 low, so the chopper runs at code 16, and reads the output at zero input and
 at +5 mV. The table below gives the smallest and largest figure at each corner.

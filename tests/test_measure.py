@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "records"))
 import measure  # noqa: E402
 import chain  # noqa: E402
 import offset_post  # noqa: E402

@@ -11,7 +11,7 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import measure  # noqa: E402
 
 FOLDER = "build/temperature"
@@ -102,7 +102,7 @@ def main():
     # instead of run again.
     reuse = "--reuse" in sys.argv[1:]
     os.makedirs(FOLDER, exist_ok=True)
-    with open("benches/held.sp") as handle:
+    with open("records/held.sp") as handle:
         held = handle.read()
 
     calibrations = sorted({(corner, cal) for corner, cal, _ in CASES})
@@ -132,7 +132,7 @@ def main():
             continue
         with open(config, "w") as handle:
             handle.write('include = "signoff/naichop.toml"\n\n[[bench]]\nname = "held"\n'
-                         f'deck = "{deck}"\npost = "python3 benches/held_post.py"\n')
+                         f'deck = "{deck}"\npost = "python3 records/held_post.py"\n')
         runs[number] = (config, start(config, "held", corner, meas))
 
     print("corner     cal C  meas C  code  cal_deg  gain_dc  gain_5k  vos_uv  phase_deg  deg/K    span_K")

@@ -192,7 +192,9 @@ and then `signoff run` of signoff/naichop_core.toml and signoff/naichop.toml,
 is run by `make ci`, and .ci/run installs what it needs first.
 
 The records outside CI are made by the targets below, and their results are
-kept in doc/records.rst.
+kept in doc/records.rst. Their decks and scripts are in records/, the decks
+that CI runs in benches/, and the controller's SystemVerilog testbenches in
+tb/.
 
 | Target        | What it runs                                                        |
 |---------------|---------------------------------------------------------------------|
