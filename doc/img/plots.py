@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "records"))
 import measure  # noqa: E402
 import mismatch_summary  # noqa: E402
 
