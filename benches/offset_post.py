@@ -36,10 +36,15 @@ def offsets(data, vdd):
     gain = (high - zero) / BRIDGE
     if gain == 0:
         raise measure.MeasureError("the gain is zero")
+
+    # output common mode at full scale, on the continuous output
+    common = (measure.column(data, "v(outp)") + measure.column(data, "v(outn)")) / 2
+    ocm = measure.window_mean(time, common, *HIGH_WINDOW) - vdd / 2
     return {
         "cal_code": measure.code_at(data, BITS, done + 1e-6, vdd),
         "gain_cal": gain,
         "vos_uv": zero / gain * 1e6,
+        "ocm_mv": ocm * 1e3,
     }
 
 

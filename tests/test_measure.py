@@ -305,12 +305,14 @@ def sample_drive(time):
     return np.where((tenth >= 5) & (tenth <= 9), 1.8, 0.0)
 
 
-def offset_record(zero, high, done=160e-6):
+def offset_record(zero, high, done=160e-6, common=0.0):
     time = np.linspace(0, 344e-6, 3441)
     # a 500 kHz ripple that the samples see at alternate signs, so it averages out
     out = np.where(time < 208.5e-6, high, zero) + 0.01 * np.sin(2 * math.pi * 500e3 * time)
     done_level = np.where(time > done, 1.8, 0.0)
-    data = {"time": time, "v(outp)": 0.9 + 0.8 * out / 2, "v(outn)": 0.9 - 0.8 * out / 2,
+    # common-mode shift at full scale only, with a 500 kHz kick that whole periods cancel
+    shift = np.where(time < 208.5e-6, common, 0.0) + 0.02 * np.cos(2 * math.pi * 500e3 * time)
+    data = {"time": time, "v(outp)": 0.9 + shift + 0.8 * out / 2, "v(outn)": 0.9 + shift - 0.8 * out / 2,
             "v(sp)": 0.9 + out / 2, "v(sn)": 0.9 - out / 2, "v(sample)": sample_drive(time), "v(done)": done_level}
     for name, level in zip(offset_post.BITS, [0, 1, 1, 0, 0]):
         data[name] = np.full_like(time, 1.8 * level)
@@ -340,6 +342,27 @@ def test_offset_reads_the_zero_after_the_step_rings_out():
 def test_offset_sign_follows_the_output():
     result = offset_post.offsets(offset_record(-1e-3, 0.499), 1.8)
     assert result["vos_uv"] == pytest.approx(-10, rel=1e-2)
+
+
+def test_offset_output_common_mode_at_full_scale():
+    # 12 mV above VDD/2 at +5 mV, nothing at zero: the reading is the full-scale one
+    result = offset_post.offsets(offset_record(2e-3, 0.502, common=12e-3), 1.8)
+    assert result["ocm_mv"] == pytest.approx(12, abs=0.05)
+    result = offset_post.offsets(offset_record(2e-3, 0.502, common=-7e-3), 1.8)
+    assert result["ocm_mv"] == pytest.approx(-7, abs=0.05)
+
+
+def test_offset_common_mode_is_against_half_the_supply():
+    # the same outputs read against a 1.62 V supply sit 90 mV above its half
+    result = offset_post.offsets(offset_record(2e-3, 0.502), 1.62)
+    assert result["ocm_mv"] == pytest.approx(90, abs=0.05)
+
+
+def test_offset_without_continuous_output_fails():
+    data = offset_record(2e-3, 0.502)
+    del data["v(outn)"]
+    with pytest.raises(measure.MeasureError):
+        offset_post.offsets(data, 1.8)
 
 
 def test_offset_late_calibration_fails():
