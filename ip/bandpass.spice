@@ -87,13 +87,15 @@ XMShN BhN HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .subckt bandpass INP INN OUTP OUTN T4 T3 T2 T1 T0 HALF VCM IB C1O C1I C2O C2I VDD VSS
 
 * ---- input transconductor gm_in ---------------------------------------------
-* 47 uS per side (1.3 gm). Gates sit at VCM, which leaves too little room
-* for a tail source at slow_cold, so each side has only its 16.6 kohm
-* resistor to VSS. gm*R is about 8.9 at 22 uA.
+* About 24 uS per side (0.65 gm), which puts node 1 at ±0.11 V a side at full
+* scale. At twice that swing the resonator's transconductors and drain
+* conductances compressed the gain by 0.6 % at full scale. Gates sit at VCM,
+* which leaves too little room for a tail source at slow_cold, so each side
+* has only its 33.2 kohm resistor to VSS. gm*R is about 8.9 at 11 uA.
 XMI1 OUTN INP SIP VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 XMI2 OUTP INN SIN VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
-XRI1 SIP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70.76
-XRI2 SIN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70.76
+XRI1 SIP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=141.52
+XRI2 SIN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=141.52
 
 * ---- integrators --------------------------------------------------------------
 XG12 OUTP OUTN N2N N2P VSS bandpass_gm
@@ -102,20 +104,20 @@ XB1  OUTP OUTN T4 T3 T2 T1 T0 HALF VSS bandpass_bank
 XB2  N2P  N2N  T4 T3 T2 T1 T0 HALF VSS bandpass_bank
 
 * ---- loads ----------------------------------------------------------------------
-* Node 1 loads carry 37 uA a side and node 2 loads 15 uA. They run at gm/Id
+* Node 1 loads carry 26 uA a side and node 2 loads 15 uA. They run at gm/Id
 * near 8 with L = 2 because their noise is the largest share of the total.
-XML1P OUTP C1I VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XML1N OUTN C1I VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XML1P OUTP C1I VDD VDD sky130_fd_pr__pfet_01v8 w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
+XML1N OUTN C1I VDD VDD sky130_fd_pr__pfet_01v8 w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
 XML2P N2P  C2I VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
 XML2N N2N  C2I VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
 
 * ---- damping and common-mode sense ------------------------------------------
-* The damping gm_q is a resistor across node 1 (2 x 350 kohm) and its centre
+* The damping gm_q is a resistor across node 1 (2 x 297 kohm) and its centre
 * tap is the common-mode sense. Node 2 needs a sense too, and its 2 x 600 kohm
 * adds about a fifth of the damping and a low-pass leak near 0.08 at DC.
 * Q = 5 counts these, the load and drain conductances and the switches.
-XRD1P OUTP S1   VSS sky130_fd_pr__res_high_po w=0.69 l=740.89
-XRD1N S1   OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=740.89
+XRD1P OUTP S1   VSS sky130_fd_pr__res_high_po w=0.69 l=628.0
+XRD1N S1   OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=628.0
 XRD2P N2P  S2   VSS sky130_fd_pr__res_high_po w=0.35 l=643.33
 XRD2N S2   N2N  VSS sky130_fd_pr__res_high_po w=0.35 l=643.33
 

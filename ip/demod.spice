@@ -26,7 +26,7 @@ XIB1  d1   vbp  VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0
 XIB2  d2   vbp  VDD VDD sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XM1   d1   INP  s1  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 XM2   d2   INN  s2  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
-XRDEG s1   s2   VSS sky130_fd_pr__res_high_po w=0.35 l=700
+XRDEG s1   s2   VSS sky130_fd_pr__res_high_po w=0.35 l=358
 
 * level shift into the feedback devices
 XSF1  VDD  d1   g1  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
