@@ -81,21 +81,42 @@ XCC2  z2   OUTN sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5                        
 * ----------------------------------------------------------------------------
 * Output common mode
 * ----------------------------------------------------------------------------
+* XCA and XCB are the loop's fast path. Their degeneration keeps it slower
+* than the differential loop, but leaves about 1.3 uS, so a mismatch of a
+* few percent between the tails and the loads would stand as tens of mV at
+* the output. The error amplifier integrates what is left and moves XCB's
+* gate, which holds the output to its own offset.
 XRS1  OUTP cs   VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                                $ 1 Mohm, 0.25 uA at full scale
 XRS2  OUTN cs   VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                                $ as XRS1
 XCS1  OUTP cs   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                         $ 53 fF, keeps the tap flat past the loop
 XCS2  OUTN cs   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                         $ as XCS1
 
-* XT2B adds half the trim tail, so XCA and XCB balance with the output at
-* VCM. The degeneration keeps this loop slower than the differential one.
+* fast path
+* XT2B adds half the trim tail, so XCA and XCB balance with XCB's gate at
+* VCM.
 XT2A  t2   nb   VSS  VSS sky130_fd_pr__nfet_01v8     w=4     l=2     ad=1.16   as=1.16   pd=8.58  ps=8.58  $ unit, half the first-stage tail
 XT2B  t2   nb   VSS  VSS sky130_fd_pr__nfet_01v8     w=1     l=5     ad=0.29   as=0.29   pd=2.58  ps=2.58  $ small unit
 XCA   CMO  cs   sa2  VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58  ps=8.58  $ lvt for 0.81 V at slow_cold
-XCB   ck   VCM  sb2  VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58  ps=8.58  $ as XCA
+XCB   ck   vr   sb2  VSS sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58  ps=8.58  $ as XCA
 XRCA  sa2  t2   VSS sky130_fd_pr__res_high_po w=0.35 l=300                                                 $ 0.14 V, gm down by four
 XRCB  sb2  t2   VSS sky130_fd_pr__res_high_po w=0.35 l=300                                                 $ as XRCA
 XCL   CMO  CMO  VDD  VDD sky130_fd_pr__pfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58  $ unit of the loads
 XCK   ck   ck   VDD  VDD sky130_fd_pr__pfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches XCA's drain
+
+* error amplifier
+* It reads a tap of its own, because its gate on cs would undo XCS1 and
+* XCS2 and cost about 12 degrees of margin. The integrator's cap is split
+* between the rails so that vr comes up at VDD/2 with the supply. From 0 V
+* it slewed for about 20 us after the supply ramp.
+XRS3  OUTP ct   VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                                $ as XRS1
+XRS4  OUTN ct   VSS sky130_fd_pr__res_high_po w=0.35 l=1000                                                $ as XRS1
+XTE   te   nb   VSS  VSS sky130_fd_pr__nfet_01v8     w=1     l=5     ad=0.29   as=0.29   pd=2.58  ps=2.58  $ small unit, 0.1 uA
+XEA   vr   ct   te   VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=4     ad=2.32   as=2.32   pd=16.58 ps=16.58 $ about 1 mV sigma, lvt for 0.81 V at slow_cold
+XEB   ve   VCM  te   VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=4     ad=2.32   as=2.32   pd=16.58 ps=16.58 $ as XEA
+XEK   ve   ve   VDD  VDD sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58 ps=40.58 $ weak inversion, leaves XEB 0.23 V at slow_cold
+XEL   vr   ve   VDD  VDD sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58 ps=40.58 $ as XEK
+XCE1  vr   VSS  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                       $ 2 pF, unity gain near 65 kHz against the loop's 1.2 MHz
+XCE2  vr   VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                       $ as XCE1
 
 * ----------------------------------------------------------------------------
 * Nulling amplifier
