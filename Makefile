@@ -26,7 +26,7 @@ HOSTPY  ?= python3
 # python3 of signoff's bench commands and post scripts the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal records plots flow logic $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal outbuf_cm records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -143,6 +143,18 @@ precal: rtl layout $(PYENV)
 			> build/precal/$$corner.log || exit 1; \
 		python3 records/mismatch_summary.py build/signoff/crossings.sim.precal/spec/precal $$corner $(PRECAL_RUNS) \
 			vos_precal_uv gain_precal | tee -a build/precal/summary.log || exit 1; \
+	done
+
+# output common mode of the in-phase path at full scale, five samples at
+# each CI corner
+OUTBUF_CM_CORNERS := typical slow_cold fast_hot
+OUTBUF_CM_RUNS    := 5
+
+outbuf_cm: layout
+	mkdir -p build/outbuf_cm
+	for corner in $(OUTBUF_CM_CORNERS); do \
+		signoff sim crossings/crossings.toml outbuf_cm --corner $$corner --samples $(OUTBUF_CM_RUNS) \
+			| tee build/outbuf_cm/$$corner.log || exit 1; \
 	done
 
 # model records: gain and phase against code, gain against frequency and
