@@ -4,7 +4,7 @@
 * each with its own bias block) read one node-1 source: copy A drives 1 pF a
 * side, copy B adds 10 Mohm across its outputs, and copy C drives the
 * converter's sampler. Node 1 carries the full-scale band-pass output,
-* 0.39 V peak across the pair at 250 kHz around 0.57 VDD, in phase with PH.
+* 0.2 V peak across the pair at 250 kHz around 0.57 VDD, in phase with PH.
 * This is a block bench: the band-pass is a bench source.
 .include benches/converter.inc
 
@@ -26,8 +26,8 @@ VCEN CONVEN 0 {vdd}
 
 * node 1
 EN1  N1C 0 VDD 0 0.57
-VS1P N1P N1C sin(0 0.195 250k 0.5u)
-VS1N N1C N1N sin(0 0.195 250k 0.5u)
+VS1P N1P N1C sin(0 0.1 250k 0.5u)
+VS1N N1C N1N sin(0 0.1 250k 0.5u)
 
 * copy A, 1 pF
 IRA  VAUX IBA 10u

@@ -21,8 +21,8 @@ VCEN CONVEN 0 {vdd}
 
 * node 1, full scale in phase with PH
 EN1  N1C 0 VDD 0 0.57
-VS1P N1P N1C sin(0 0.195 250k 0.5u)
-VS1N N1C N1N sin(0 0.195 250k 0.5u)
+VS1P N1P N1C sin(0 0.1 250k 0.5u)
+VS1N N1C N1N sin(0 0.1 250k 0.5u)
 
 * in-phase path
 IREF VAUX IBIAS 10u
