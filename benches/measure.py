@@ -268,3 +268,81 @@ def sampled_spread(times, values, start, stop, period):
     """Largest peak-to-peak spread of the samples within one whole period, over start to stop."""
     count = whole_periods(start, stop, period)
     return float(max(np.ptp(group) for group in period_samples(times, values, start, period, count)))
+
+
+def running_period_means(times, values, period):
+    """Mean of the samples over the whole period that ends at each sample, stamped with that sample's time.
+
+    The samples must be evenly spaced and a whole number of them must fill
+    the period.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("running means need at least two samples with their times")
+    spacing = np.diff(times)
+    step = float(np.median(spacing))
+    if step <= 0 or np.any(np.abs(spacing - step) > 0.05 * step):
+        raise MeasureError("the samples are not evenly spaced")
+    count = int(round(period / step))
+    if count < 1 or abs(count * step - period) > 0.01 * period:
+        raise MeasureError(f"a period of {period} is not a whole number of {step} sample spacings")
+    if len(values) < count:
+        raise MeasureError(f"{len(values)} samples do not fill one period")
+    means = np.convolve(values, np.ones(count) / count, mode="valid")
+    return times[count - 1:], means
+
+
+# ----------------------------------------------------------------------------
+# Linearity and recovery
+# ----------------------------------------------------------------------------
+
+def endpoint_nonlinearity(levels, readings):
+    """Largest departure from the end-point line, with its sign, as a share of the end-point span, and the line's slope.
+
+    The end points are the readings at the lowest and the highest level, and
+    the span is the reading at the highest less the reading at the lowest.
+    """
+    levels = np.asarray(levels, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if len(levels) != len(readings) or len(levels) < 3:
+        raise MeasureError("the end-point line needs three levels or more, each with one reading")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(readings))):
+        raise MeasureError("a level or reading is not finite")
+    if len(set(levels.tolist())) != len(levels):
+        raise MeasureError("two readings share one level")
+    low, high = int(np.argmin(levels)), int(np.argmax(levels))
+    span = readings[high] - readings[low]
+    if span == 0:
+        raise MeasureError("the end points read the same")
+    slope = span / (levels[high] - levels[low])
+    line = readings[low] + slope * (levels - levels[low])
+    return float(worst((readings - line) / span)), float(slope)
+
+
+def recovery_time(times, means, start, reference, tolerance):
+    """Time from start until the means stay within tolerance of reference.
+
+    Each mean is stamped at the end of its window. The time is that of the
+    first mean after start from which every later one lies inside; a record
+    that ends outside fails.
+    """
+    times = np.asarray(times, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if len(times) != len(means):
+        raise MeasureError("each mean needs its time")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance} is not positive")
+    after = times > start
+    if not np.any(after):
+        raise MeasureError(f"no mean follows {start}")
+    times, means = times[after], means[after]
+    if not np.all(np.isfinite(means)):
+        raise MeasureError("a mean is not finite")
+    outside = np.nonzero(np.abs(means - reference) > tolerance)[0]
+    if len(outside) == 0:
+        return float(times[0] - start)
+    if outside[-1] == len(means) - 1:
+        raise MeasureError("the output has not recovered at the end of the record")
+    return float(times[outside[-1] + 1] - start)
+

@@ -184,6 +184,124 @@ def test_sampled_spread_takes_the_worst_period_in_either_order():
     assert measure.sampled_spread(times, wide_last, 0.5e-6, 8.5e-6, 4e-6) == pytest.approx(3.0)
 
 
+def test_running_period_means_known_answer():
+    # samples 1, 2, 3, ... at every microsecond: four-sample means 2.5, 3.5, ...
+    times = np.arange(1, 11) * 1e-6
+    stamps, means = measure.running_period_means(times, np.arange(1.0, 11.0), 4e-6)
+    assert stamps == pytest.approx(times[3:])
+    assert means == pytest.approx(np.arange(2.5, 9.0))
+
+
+def test_running_period_means_refuse_bad_spacing_or_period():
+    times = np.arange(1, 11) * 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.running_period_means(times, np.ones(10), 4.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.running_period_means(np.delete(times, 5), np.ones(9), 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.running_period_means(times[:3], np.ones(3), 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.running_period_means(times, np.ones(9), 4e-6)
+
+
+# ----------------------------------------------------------------------------
+# Linearity and recovery
+# ----------------------------------------------------------------------------
+
+LEVELS = [-5e-3, -2.5e-3, 0.0, 2.5e-3, 5e-3]
+
+
+def test_endpoint_nonlinearity_of_cubic_bow():
+    # y = g x (1 - c x^2), 1.2 % compression at 5 mV: the line through the end
+    # points misses +-2.5 mV by g c x (25e-6 - x^2), 0.2277 % of the span
+    gain, cubic = 100.0, 480.0
+    readings = [gain * x * (1 - cubic * x * x) for x in LEVELS]
+    departure, slope = measure.endpoint_nonlinearity(LEVELS, readings)
+    assert abs(departure) == pytest.approx(cubic * 2.5e-3 * 18.75e-6 / (1e-2 * (1 - cubic * 25e-6)), rel=1e-9)
+    assert abs(departure) == pytest.approx(2.277e-3, rel=1e-3)
+    assert slope == pytest.approx(gain * (1 - cubic * 25e-6), rel=1e-9)
+
+
+def test_endpoint_nonlinearity_sign_follows_the_bow():
+    # expansion bows the other way; an offset and an inverted output change nothing
+    bowed = [100 * x * (1 + 480 * x * x) + 0.02 for x in LEVELS]
+    departure, _ = measure.endpoint_nonlinearity(LEVELS, bowed)
+    assert abs(departure) == pytest.approx(2.223e-3, rel=1e-3)
+    inverted, slope = measure.endpoint_nonlinearity(LEVELS, [-y for y in bowed])
+    assert inverted == pytest.approx(departure)
+    assert slope < 0
+
+
+def test_endpoint_nonlinearity_takes_the_worst_in_either_order():
+    # departures of +0.3 % and -0.5 % of a 1 V span, then swapped between levels
+    line = [100 * x for x in LEVELS]
+    first = [line[0], line[1] + 3e-3, line[2], line[3] - 5e-3, line[4]]
+    second = [line[0], line[1] - 5e-3, line[2], line[3] + 3e-3, line[4]]
+    assert measure.endpoint_nonlinearity(LEVELS, first)[0] == pytest.approx(-5e-3)
+    assert measure.endpoint_nonlinearity(LEVELS, second)[0] == pytest.approx(-5e-3)
+    # levels in falling order read the same
+    assert measure.endpoint_nonlinearity(LEVELS[::-1], first[::-1])[0] == pytest.approx(-5e-3)
+
+
+def test_endpoint_nonlinearity_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_nonlinearity(LEVELS[:2], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_nonlinearity(LEVELS, [0.0, 1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_nonlinearity(LEVELS, [0.0, 1.0, float("nan"), 3.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_nonlinearity([0.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_nonlinearity(LEVELS, [0.2, 0.1, 0.0, 0.1, 0.2])
+
+
+def exponential_recovery(amplitude, tau, start=100e-6, stop=300e-6):
+    """Samples at every microsecond: amplitude until start, then a decay of tau to zero."""
+    times = np.arange(1, int(round(stop * 1e6)) + 1) * 1e-6
+    values = np.where(times < start, amplitude, amplitude * np.exp(-(times - start) / tau))
+    return times, values
+
+
+def test_recovery_time_of_exponential():
+    # A four-sample mean of the decay is amplitude K exp(-t/tau) with
+    # K = (1 + e^(1/10) + e^(2/10) + e^(3/10)) / 4, inside 1 mV from
+    # t = tau ln(K amplitude / 1 mV), on the next whole microsecond.
+    for amplitude in (-1.4, 1.4):
+        times, values = exponential_recovery(amplitude, 10e-6)
+        stamps, means = measure.running_period_means(times, values + 0.5, 4e-6)
+        gain = sum(math.exp(m / 10) for m in range(4)) / 4
+        bound = 10e-6 * math.log(gain * 1.4 / 1e-3)
+        expected = math.ceil(bound * 1e6 - 1e-9) * 1e-6
+        assert measure.recovery_time(stamps, means, 100e-6, 0.5, 1e-3) == pytest.approx(expected, abs=1e-12)
+        assert expected == pytest.approx(75e-6, abs=1.5e-6)
+
+
+def test_recovery_time_waits_for_the_last_exit():
+    # a late excursion of 2 mV at 250 us sets the time, whatever its sign
+    times, values = exponential_recovery(1.4, 10e-6)
+    late = values + np.where(np.abs(times - 250e-6) < 0.5e-6, 2e-3, 0.0)
+    assert measure.recovery_time(times, late, 100e-6, 0.0, 1e-3) == pytest.approx(151e-6)
+    early = values + np.where(np.abs(times - 250e-6) < 0.5e-6, -2e-3, 0.0)
+    assert measure.recovery_time(times, early, 100e-6, 0.0, 1e-3) == pytest.approx(151e-6)
+
+
+def test_recovery_time_not_recovered_or_garbled_fails():
+    times, values = exponential_recovery(1.4, 100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(times, values, 100e-6, 0.0, 1e-3)
+    times, values = exponential_recovery(1.4, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(times, values, 400e-6, 0.0, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(times, values, 100e-6, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(times, values[:-1], 100e-6, 0.0, 1e-3)
+    values[150] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(times, values, 100e-6, 0.0, 1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Code, phase and band-pass figures
 # ----------------------------------------------------------------------------
