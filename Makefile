@@ -9,7 +9,7 @@ SHELL        := /bin/bash
 CONFIG  := signoff/naichop.toml
 CORE    := signoff/naichop_core.toml
 CORNER  ?= typical
-BENCHES := chain offset noise loops startup chop_in demod bandpass outbuf model model_blocks current
+BENCHES := chain linearity offset noise loops startup chop_in demod bandpass outbuf model model_blocks current
 RTL     := rtl/naichop_wrap.v rtl/naichop_ctrl.sv
 LIB     := build/rtl/naichop_wrap.so
 DRAWN   := chop_in gain_stage
@@ -26,7 +26,7 @@ HOSTPY  ?= python3
 # python3 of signoff's bench commands and post scripts the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal records plots flow logic $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep overload temperature mismatch precal records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -120,6 +120,10 @@ crossings: rtl layout $(PYENV)
 # quadrature reading after a code step from 8 to 4
 qstep: rtl layout $(PYENV)
 	signoff sim crossings/crossings.toml qstep --corner $(CORNER) | tee build/qstep.log
+
+# recovery from a fourfold overload after calibration
+overload: rtl layout $(PYENV)
+	signoff sim crossings/crossings.toml overload --corner $(CORNER) | tee build/overload.log
 
 # calibration at one temperature, gain and offset 10 C away
 # (make temperature REUSE=--reuse reads the calibrations of an earlier run)
