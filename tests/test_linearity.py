@@ -157,6 +157,8 @@ def overload_record(done=164.5e-6, tau=10e-6, overload=-20e-3, code=12):
 
 def test_overload_post_known_answer():
     result = overload_post.recovery(overload_record(), 1.8)
+    assert result["final_v"] == pytest.approx(0.515, abs=1e-6)
+    assert result["recovery_final_us"] == pytest.approx(result["recovery_us"])
     scale = sum(math.exp(m / 10) for m in range(4)) / 4
     bound = 10 * math.log(scale * (0.515 + 1.4) / 0.515e-3)
     assert result["recovery_us"] == pytest.approx(math.ceil(bound - 0.9) + 0.9, abs=1e-6)
@@ -164,6 +166,25 @@ def test_overload_post_known_answer():
     assert result["settle_drift_uv"] == pytest.approx(32.0, abs=0.01)
     assert result["overload_out_v"] == pytest.approx(-1.4)
     assert result["cal_code"] == 12
+
+
+def test_overload_post_reads_drift_before_the_overload():
+    # The output settles 0.4 mV away from the reading before the overload.
+    # Against the final value the recovery is that of the plain record;
+    # against the earlier reading it is shorter from above, longer from below.
+    plain = overload_post.recovery(overload_record(), 1.8)["recovery_us"]
+    for shift in (0.4e-3, -0.4e-3):
+        data = overload_record()
+        late = data["time"] >= 444e-6
+        data["v(sp)"] = np.where(late, data["v(sp)"] + shift / 2, data["v(sp)"])
+        data["v(sn)"] = np.where(late, data["v(sn)"] - shift / 2, data["v(sn)"])
+        result = overload_post.recovery(data, 1.8)
+        assert result["final_v"] == pytest.approx(0.515 + shift, abs=1e-6)
+        assert result["recovery_final_us"] == pytest.approx(plain, abs=1.01)
+        if shift > 0:
+            assert result["recovery_us"] < plain - 3
+        else:
+            assert result["recovery_us"] > plain + 5
 
 
 def test_overload_post_late_calibration_or_wrong_bridge_fails():
