@@ -26,7 +26,7 @@ HOSTPY  ?= python3
 # python3 of signoff's bench commands and post scripts the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch precal records plots flow logic $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep temperature mismatch path_gain precal records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -131,6 +131,13 @@ mismatch: rtl layout $(PYENV)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
 	python3 records/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
 		vos_uv gain_cal cal_code | tee -a build/mismatch.log
+
+# gain of the in-phase path after node 1, demod bench on more fixed-seed
+# samples (make path_gain JOBS=2 holds it to two simulations at a time)
+path_gain: rtl layout $(PYENV)
+	signoff sim $(CONFIG) demod --corner slow_cold --samples $(MISMATCH_RUNS) $(if $(JOBS),-j $(JOBS)) | tee build/path_gain.log
+	python3 records/mismatch_summary.py --log run.log build/signoff/naichop.sim.demod/spec/demod slow_cold $(MISMATCH_RUNS) \
+		gain_path ocm_path_mv | tee -a build/path_gain.log
 
 # offset at code 16 before calibration, five samples at each CI corner
 PRECAL_CORNERS := typical slow_cold fast_hot

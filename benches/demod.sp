@@ -1,4 +1,4 @@
-* demod.sp  in-phase path and output stage, output offsets under mismatch
+* demod.sp  in-phase path and output stage, offsets and gain under mismatch
 
 * The demodulator is driven here by bench sources, not by the band-pass: a
 * block bench. Node 1 sees only the demodulator's gates (current-mode
@@ -51,12 +51,36 @@ CWBN BON 0 30f
 CLBP BOP 0 1p
 CLBN BON 0 1p
 
+* ----------------------------------------------------------------------------
+* In-phase path at full scale
+* ----------------------------------------------------------------------------
+* A third copy with its own bias reads node 1 at full scale, 0.39 V peak
+* across the pair at 250 kHz around 0.57 VDD, in phase with PH, as in the
+* outbuf bench. Its gain is the mean differential output over the node-1
+* peak, so it carries the mismatch of everything after node 1.
+
+EN1G  N1G  0 VDD 0 0.57
+VS1GP N1GP N1G sin(0 0.195 250k 1u)
+VS1GN N1G N1GN sin(0 0.195 250k 1u)
+IREFG VAUX IBIASG 10u
+XBIASG IBIASG VCMG KB1 KB2 KB3 KB4 KB5 VDD 0 bias_full
+XDUTG N1GP N1GN GDP GDN GDP GDN PHD PHDB VCMG KB3 GCI GCI VDD 0 demod
+XOUTG GDP GDN GOP GON GOP GON PHD PHDB VCMG KB5 GCM GCM GNP GNN GNP GNN VDD 0 outbuf
+CWGDP GDP 0 10f
+CWGDN GDN 0 10f
+CWGOP GOP 0 30f
+CWGON GON 0 30f
+CLGP  GOP 0 1p
+CLGN  GON 0 1p
+
 .control
 set num_threads=1
-save time v(outp) v(outn) v(bop) v(bon)
+save time v(outp) v(outn) v(bop) v(bon) v(gop) v(gon) v(vdd)
 tran 10n 200u 0 20n
 let vd = v(outp) - v(outn)
 let vb = v(bop) - v(bon)
+let vg = v(gop) - v(gon)
+let vgcm = (v(gop) + v(gon) - v(vdd))/2
 * whole chop periods: 4 us each, so 16 us is four of them. drift_out_mv
 * shows how far the output still moves 40 us before the end. The operating
 * point holds the chop phase still, so the path starts from its unchopped
@@ -71,5 +95,14 @@ let drift_out_mv = 1000*(vos_late - vos_early)
 let outbuf_vos_mv = 1000*vosb_late
 let outbuf_drift_mv = 1000*(vosb_late - vosb_early)
 print vos_out_mv drift_out_mv outbuf_vos_mv outbuf_drift_mv
+
+* full-scale gain over the node-1 peak, same windows
+meas tran vg_early avg vg from=144u to=160u
+meas tran vg_late  avg vg from=184u to=200u
+meas tran vgcm_late avg vgcm from=184u to=200u
+let gain_path = vg_late/0.39
+let gain_drift_pct = 100*(vg_late/vg_early - 1)
+let ocm_path_mv = 1000*vgcm_late
+print gain_path gain_drift_pct ocm_path_mv
 .endc
 .end

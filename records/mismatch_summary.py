@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # mismatch_summary.py  mean, sigma and worst of the mismatch samples
 # ----------------------------------------------------------------------------
-# Run by `make mismatch` and `make precal` after signoff sim with samples.
+# Run by `make mismatch`, `make precal` and `make path_gain` after signoff sim
+# with samples. A deck without a post script leaves its figures in run.log.
 
 import glob
 import math
@@ -40,16 +41,28 @@ def statistics(values):
     return mean, sigma, measure.worst(values)
 
 
-def main():
-    if len(sys.argv) < 5:
-        raise SystemExit("usage: mismatch_summary.py RUN_FOLDER CORNER SAMPLES FIGURE...")
-    folder, corner, count, names = sys.argv[1], sys.argv[2], int(sys.argv[3]), sys.argv[4:]
-    logs = [os.path.join(folder, f"{corner}_sample_{number}", "post.log") for number in range(1, count + 1)]
+def sample_logs(folder, corner, count, log_name):
+    """The log of each of count samples at corner, refusing a missing or an extra sample."""
+    logs = [os.path.join(folder, f"{corner}_sample_{number}", log_name) for number in range(1, count + 1)]
     missing = [log for log in logs if not os.path.exists(log)]
     extra = len(glob.glob(os.path.join(folder, f"{corner}_sample_*"))) - count
+    if missing or extra > 0:
+        raise measure.MeasureError(f"{len(missing)} samples missing, {max(extra, 0)} unexpected")
+    return logs
+
+
+def main():
+    arguments = sys.argv[1:]
+    log_name = "post.log"
+    if arguments[:1] == ["--log"]:
+        if len(arguments) < 2:
+            raise SystemExit("mismatch_summary: --log needs a file name")
+        log_name, arguments = arguments[1], arguments[2:]
+    if len(arguments) < 4:
+        raise SystemExit("usage: mismatch_summary.py [--log NAME] RUN_FOLDER CORNER SAMPLES FIGURE...")
+    folder, corner, count, names = arguments[0], arguments[1], int(arguments[2]), arguments[3:]
     try:
-        if missing or extra:
-            raise measure.MeasureError(f"{len(missing)} samples missing, {max(extra, 0)} unexpected")
+        logs = sample_logs(folder, corner, count, log_name)
         samples = [sample_figures(log, names) for log in logs]
         print(f"{count} samples at {corner}")
         print(f"{'figure':14} {'mean':>10} {'sigma':>10} {'worst':>10}")

@@ -4,6 +4,7 @@
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -592,3 +593,45 @@ def test_sample_figures_reads_and_refuses_garbled(tmp_path):
     log.write_text("gain_cal = 99.5\n")
     with pytest.raises(measure.MeasureError):
         mismatch_summary.sample_figures(str(log), ["vos_uv"])
+
+
+def make_samples(folder, corner, values, log_name="run.log"):
+    for number, value in enumerate(values, start=1):
+        sample = folder / f"{corner}_sample_{number}"
+        sample.mkdir()
+        (sample / log_name).write_text(f"vg_late             =  4.8e-01 from=  1.84e-04\ngain_path = {value:.10e}\n")
+
+
+def test_sample_logs_in_order_from_run_log(tmp_path):
+    make_samples(tmp_path, "slow_cold", [1.30, 1.20, 1.25])
+    logs = mismatch_summary.sample_logs(str(tmp_path), "slow_cold", 3, "run.log")
+    values = [mismatch_summary.sample_figures(log, ["gain_path"])["gain_path"] for log in logs]
+    assert values == pytest.approx([1.30, 1.20, 1.25])
+    mean, sigma, _ = mismatch_summary.statistics(values)
+    assert mean == pytest.approx(1.25)
+    assert sigma == pytest.approx(0.05)
+
+
+def test_sample_logs_refuse_missing_extra_and_wrong_log(tmp_path):
+    make_samples(tmp_path, "typical", [1.0, 1.1, 1.2])
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_logs(str(tmp_path), "typical", 4, "run.log")
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_logs(str(tmp_path), "typical", 2, "run.log")
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_logs(str(tmp_path), "typical", 3, "post.log")
+    with pytest.raises(measure.MeasureError):
+        mismatch_summary.sample_logs(str(tmp_path), "slow_cold", 3, "run.log")
+
+
+def test_summary_command_reads_run_log_and_fails_without_it(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "records", "mismatch_summary.py")
+    make_samples(tmp_path, "slow_cold", [1.30, 1.20, 1.25])
+    result = subprocess.run([sys.executable, script, "--log", "run.log", str(tmp_path), "slow_cold", "3", "gain_path"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split("\n")[2].split() == ["gain_path", "1.25", "0.05", "1.3"]
+    result = subprocess.run([sys.executable, script, str(tmp_path), "slow_cold", "3", "gain_path"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
