@@ -40,8 +40,8 @@ XMF1  f1   g1   VSS  VSS sky130_fd_pr__nfet_01v8     w=3     l=2     ad=0.87   a
 XMF2  f2   g2   VSS  VSS sky130_fd_pr__nfet_01v8     w=3     l=2     ad=0.87   as=0.87   pd=6.58  ps=6.58  $ as XMF1
 
 * Follower loop compensation, 62 to 75 degrees of margin over the input
-* swing. The loop's crossing sits near 7 MHz, which leaves a loop gain of
-* about 20 at 250 kHz.
+* swing at the three corners, from a voltage injected at XSF1's gate. The
+* loop crosses at 4.5 to 8 MHz and keeps a gain of 17 or more at 250 kHz.
 XCD1  d1   VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                        $ 0.4 pF
 XCD2  d2   VSS  sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                        $ as XCD1
 
@@ -70,7 +70,7 @@ XIR   r    vbp  VDD  VDD sky130_fd_pr__pfet_01v8     w=1     l=3     ad=0.29   a
 * ----------------------------------------------------------------------------
 * Each amplifier holds oa (ob) on r through XMCA (XMCB), which passes the
 * resistor's current to the commutator unchanged. Their loops cross at 3 to
-* 6 MHz with 75 degrees or more, a loop gain of 14 or more at 250 kHz.
+* 6 MHz with 73 degrees or more and keep a gain of 13 or more at 250 kHz.
 XTA   qa   nb   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5   l=4     ad=0.145  as=0.145  pd=1.58  ps=1.58  $ 0.23 uA tail
 XAA1  ea   oa   qa   VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32   as=2.32   pd=16.58 ps=16.58 $ wide, so the tail keeps 0.09 V at slow_cold
 XAA2  ha   r    qa   VSS sky130_fd_pr__nfet_01v8_lvt w=8     l=1     ad=2.32   as=2.32   pd=16.58 ps=16.58 $ as XAA1
