@@ -22,18 +22,18 @@ XRCP2 vcp1 vcp2 VSS sky130_fd_pr__res_high_po w=0.35 l=540                      
 * Filter network
 * ----------------------------------------------------------------------------
 * Multiple-feedback low-pass, Butterworth at 20 kHz. R2 sets the
-* transimpedance, 0.81 Mohm a side, for a gain of 2.0 against the
-* demodulator's 0.86 follower gain. R3 is twice R2, which lets C1 and C2
-* shrink by about a quarter for the same poles.
-XR2P  INP  FBN  VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ gain
-XR2N  INN  FBP  VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ as XR2P
-XR3PA INP  r3p  VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ two bodies of R2's geometry
-XR3PB r3p  XP   VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ as XR3PA
-XR3NA INN  r3n  VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ as XR3PA
-XR3NB r3n  XN   VSS sky130_fd_pr__res_high_po w=0.35 l=815                                                 $ as XR3PA
-XC2P  XP   FBN  sky130_fd_pr__cap_mim_m3_1 w=48 l=48                                                       $ 4.6 pF
-XC2N  XN   FBP  sky130_fd_pr__cap_mim_m3_1 w=48 l=48                                                       $ as XC2P
-XC1   INP  INN  sky130_fd_pr__cap_mim_m3_1 w=49 l=49                                                       $ 4.8 pF floating, 10.4 pF a side with XCGP/XCGN
+* transimpedance, 1.58 Mohm a side, against the demodulator's 0.35 Mohm
+* output resistors; node 1 swings ±0.11 V a side at full scale. R3 is twice
+* R2, which lets C1 and C2 shrink by about a quarter for the same poles.
+XR2P  INP  FBN  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ gain
+XR2N  INN  FBP  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR2P
+XR3PA INP  r3p  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ two bodies of R2's geometry
+XR3PB r3p  XP   VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
+XR3NA INN  r3n  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
+XR3NB r3n  XN   VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
+XC2P  XP   FBN  sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3                                                   $ 2.4 pF
+XC2N  XN   FBP  sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3                                                   $ as XC2P
+XC1   INP  INN  sky130_fd_pr__cap_mim_m3_1 w=34 l=34                                                       $ 2.4 pF floating, 5.3 pF a side with XCGP/XCGN
 
 * These grounded caps hold the demodulator's common-mode loop; XC1 is
 * trimmed for them.
