@@ -132,9 +132,9 @@ temperature: rtl layout $(PYENV)
 
 # offset bench on more fixed-seed samples at the corner of widest spread
 mismatch: rtl layout $(PYENV)
-	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) | tee build/mismatch.log
+	signoff sim $(CONFIG) offset --corner slow_cold --samples $(MISMATCH_RUNS) $(if $(JOBS),-j $(JOBS)) | tee build/mismatch.log
 	python3 records/mismatch_summary.py build/signoff/naichop.sim.offset/spec/offset slow_cold $(MISMATCH_RUNS) \
-		vos_uv gain_cal cal_code | tee -a build/mismatch.log
+		vos_uv gain_cal cal_code ocm_mv | tee -a build/mismatch.log
 
 # gain of the in-phase path after node 1, demod bench on more fixed-seed
 # samples (make path_gain JOBS=2 holds it to two simulations at a time)
