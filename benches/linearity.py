@@ -13,10 +13,10 @@ import measure  # noqa: E402
 
 # bench schedule, as in linearity.sp
 LEVELS = [-5e-3, -2.5e-3, 0.0, 2.5e-3, 5e-3]
-FIRST_STEP = 156e-6
-DWELL = 64e-6
+FIRST_STEP = 152e-6
+DWELL = 128e-6
 OVERLOAD = -20e-3
-RETURN = 508e-6
+RETURN = 764e-6
 CHOP_PERIOD = 4e-6
 WINDOW_PERIODS = 2
 # The converter samples at every whole microsecond, so each window ends

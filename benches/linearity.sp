@@ -7,20 +7,20 @@
 .include benches/supply.inc
 
 * bridge waveform
-* -7.5 mV from the start, then steps of +2.5 mV every 64 us from 92 us, so
-* every level from -5 to +5 mV follows one equal step. Each level is read
-* over the last two chop periods before the next step. There a 2.5 mV step
-* has left up to 0.1 % of itself at slow_cold, but the same share at every
-* level, so the end-point line takes it out; what differs between levels is
-* the share left from the step before, under 0.002 % of the span.
-* -20 mV from 412 us, held 96 us, then +5 mV again from 508 us.
-* In a run at typical that saved the signal path, the output filter, the
-* demodulator's output common mode and the nulling integrator were the
-* last to reach their limits, 65 to 80 us after the overload began.
-VBPD BP BCM pwl(0 -3.75m 92u -3.75m 92.1u -2.5m 156u -2.5m 156.1u -1.25m 220u -1.25m 220.1u 0
-+               284u 0 284.1u 1.25m 348u 1.25m 348.1u 2.5m 412u 2.5m 412.1u -10m 508u -10m 508.1u 2.5m)
-VBND BN BCM pwl(0 3.75m 92u 3.75m 92.1u 2.5m 156u 2.5m 156.1u 1.25m 220u 1.25m 220.1u 0
-+               284u 0 284.1u -1.25m 348u -1.25m 348.1u -2.5m 412u -2.5m 412.1u 10m 508u 10m 508.1u -2.5m)
+* -5 mV from the start, then steps of +2.5 mV every 128 us from 152 us. Each
+* level is read over the last two chop periods before the next step, where
+* a 2.5 mV step has settled to within 10 uV at typical and 14 uV at
+* slow_cold, and the settling that is left is common to the levels after the
+* first. The +5 mV reading is also the settled reference of the recovery.
+* -20 mV from 664 us, then +5 mV again from 764 us.
+* The overload is held 100 us: in a run at typical that saved the signal
+* path, the output filter, the demodulator's output common mode and the
+* nulling integrator were the last to reach their limits, 65 to 80 us
+* after the step.
+VBPD BP BCM pwl(0 -2.5m 152u -2.5m 152.1u -1.25m 280u -1.25m 280.1u 0 408u 0 408.1u 1.25m
++               536u 1.25m 536.1u 2.5m 664u 2.5m 664.1u -10m 764u -10m 764.1u 2.5m)
+VBND BN BCM pwl(0 2.5m 152u 2.5m 152.1u 1.25m 280u 1.25m 280.1u 0 408u 0 408.1u -1.25m
++               536u -1.25m 536.1u -2.5m 664u -2.5m 664.1u 10m 764u 10m 764.1u -2.5m)
 
 * controls
 VCLK CLKSRC 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
@@ -51,16 +51,16 @@ AOUT [D_PH D_PQ D_CAL D_STB D_DUMP D_DONE] [PH PQ CAL STROBE DUMP DONE] ctl_out
 * load moves the output by about 0.1 % of itself, which settles within
 * 0.03 % of that in the lead and is common to every level.
 .include benches/converter.inc
-VCEN CONVEN 0 pwl(0 0 127.5u 0 127.51u {vdd} 156u {vdd} 156.01u 0 191.5u 0 191.51u {vdd} 220u {vdd} 220.01u 0
-+                 255.5u 0 255.51u {vdd} 284u {vdd} 284.01u 0 319.5u 0 319.51u {vdd} 348u {vdd} 348.01u 0
-+                 383.5u 0 383.51u {vdd})
+VCEN CONVEN 0 pwl(0 0 123.5u 0 123.51u {vdd} 152u {vdd} 152.01u 0 251.5u 0 251.51u {vdd} 280u {vdd} 280.01u 0
++                 379.5u 0 379.51u {vdd} 408u {vdd} 408.01u 0 507.5u 0 507.51u {vdd} 536u {vdd} 536.01u 0
++                 635.5u 0 635.51u {vdd})
 
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
 set num_threads=1
 save time v(bp) v(bn) v(sp) v(sn) v(sample) v(cal)
-tran 10n 636u 0 20n
+tran 10n 924u 0 20n
 linearize v(bp) v(bn) v(sp) v(sn) v(sample) v(cal)
 set wr_singlescale
 set wr_vecnames
