@@ -19,7 +19,10 @@ quadrature reading (section 3), made before it was built. Cases U1 and U6
 come from a review of the signed-off amplifier worked through what a sensor
 chip does with it, W2 from the review of the plan that followed, and O1 to
 O5 from the review of the output stage (section 4), made before it was
-built. Each row gives the
+built. Cases U3 and U5 come from the same review in use, and OV1 and OV2
+from the review of the output stage in use, made on the waveforms of a
+clean-clone CI run of commit 654dee6 (there they are numbered V1 and V2; the
+prefix keeps them apart from the earlier V cases). Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 whether that test exists and what it has shown. Section 2 gives the runs.
 
@@ -330,6 +333,47 @@ whether that test exists and what it has shown. Section 2 gives the runs.
        runs in bursts from 20 us before each reading.
      - The demod bench's drift figures, and the CPU time of the CI run
        (section 2).
+   * - U3
+     - The calibrated gain spread over 92.9 to 105.7 V/V under mismatch at
+       slow_cold, and 101.0 V/V with a sigma of 3.06 V/V over 20 samples.
+       The demodulator's 2 x 2 um mirrors at 0.9 uA gave a gain sigma of
+       1.8 to 2.5 %. No gain row ran under mismatch.
+     - A sample can leave the gain range with nothing failing.
+     - The demodulator's output current is a resistor's current passed on
+       by a regulated cascode, so the in-phase gain is a resistor ratio
+       against the output stage's R2 and no mirror enters it.
+     - The project's row gain_cal (90 to 110 V/V, offset bench, five
+       samples at every CI corner); the demod bench prints gain_path on the
+       same samples; `make path_gain` and `make mismatch` give 20 samples at
+       slow_cold.
+   * - U5
+     - The band-pass transconductors swung ±0.2 V a side at full scale and
+       compressed the gain by about 1.2 % at slow_cold, and no figure read
+       more than the end points.
+     - Curvature of the transfer went unmeasured.
+     - The linearity bench steps the bridge through five levels at the code
+       nearest zero phase. The band-pass input transconductor was halved, so
+       node 1 swings ±0.11 V a side.
+     - The project's row inl (0.1 %, aim 0.05 %) from the linearity bench at
+       every CI corner.
+   * - OV1
+     - The output common mode sat 16 to 62 mV above VDD/2 under mismatch at
+       slow_cold, +24 mV with nominal devices, because the output stage's
+       common-mode pair was degenerated to a few uS.
+     - A converter resetting to its own mid-rail takes a common-mode step
+       each sample, and one side loses headroom at 1.62 V.
+     - A common-mode error amplifier integrates the output common mode
+       against VCM onto the reference gate of that pair.
+     - The project's row output_common_mode (±20 mV, offset bench, five
+       samples at every CI corner); pm_outbuf_cm; `make outbuf_cm`. The
+       overload recovery is the row overload_recovery (100 us, linearity
+       bench).
+   * - OV2
+     - Every datasheet curve came from a run before the output stage.
+     - A reader takes a curve of a design that no longer exists.
+     - The curves are redrawn from the last CI run and the records of the
+       design as it stands, each naming its run.
+     - The datasheet, section 5.
 
 2 Runs
 ======

@@ -224,3 +224,61 @@ notes 7 to 10 from the benches that read the converter's samples.
     band-pass envelope and the 20 kHz output filter were still settling. The
     gain is read 35 us after DONE again; the offsets themselves moved by
     well under 1 uV, since the gain only scales them.
+
+9 Gain yield, output common mode and linearity
+==============================================
+
+1. The calibrated gain spread over 92.9 to 105.7 V/V under mismatch at
+   slow_cold. A ten-sample demod bench put the in-phase path's gain sigma at
+   2.4 % at typical and 3.4 % at slow_cold: the demodulator's feedback and
+   output mirrors ran in weak inversion (gm/Id of 17 to 21), and their
+   cascodes' mismatch moved the mirror's drain voltages. At slow_cold the
+   follower output falls to 0.15 V, which left no room to degenerate or
+   lengthen the mirror. The output current is now the current of a resistor
+   from a regulated node to the follower output, passed on by a regulated
+   cascode, so the gain is a resistor ratio; the sigma fell to 0.16 to
+   0.17 % at the three corners.
+2. The output common mode sat 16 to 62 mV above VDD/2 under mismatch at
+   slow_cold. The output stage's common-mode pair was degenerated to a few
+   uS, so every mismatch of the current sources that set the first stage's
+   current (2 to 6 % of it) reached the output through that small
+   transconductance. A common-mode error amplifier now integrates the
+   difference between the output common mode and VCM onto the reference
+   gate of that pair, so its gain comes before the controlled current.
+3. With the error amplifier's gate on the existing common-mode tap, the
+   common-mode margin fell from 67 to 54 degrees, because its gate
+   capacitance spoiled the balance of the tap's feed-forward caps. It reads
+   a resistive tap of its own.
+4. With the error amplifier's integrating cap to VSS only, startup took
+   21.0 us at typical and 21.6 us at slow_cold, since its output started at
+   0 V and slewed at 0.1 uA. The cap is split between VDD and VSS, so the
+   node starts near VDD/2.
+5. The end-point nonlinearity was 0.15 % at typical and 0.28 % at slow_cold
+   (linearity bench), against 0.1 %. Node 1 swung ±0.2 V a side at full
+   scale, where the resonator's transconductors and the drain conductances
+   on node 1 compress the band-pass gain by 0.6 to 1.1 %. The input
+   transconductor was halved, which puts node 1 at ±0.11 V, the damping
+   resistor was shortened to hold Q at 5, and the output stage's
+   transimpedance was doubled to keep the gain. A frozen-path run at
+   typical put node 1's own nonlinearity at 0.02 % after the change, against
+   0.19 % before.
+6. The first linearity bench read each level 48 us after its step and
+   corrected the remaining settling with one unit step response. It read
+   0.231 % against 0.152 % from a long dwell, because steps into or out of
+   full scale ring 10 to 20 % differently at that time. A second try held
+   each level 64 us after one equal step, so that the residue would be
+   common to every level. Its levels still moved by 2.5 mV per two chop
+   periods, and its +5 mV reading was no settled reference for the overload
+   recovery, which then never came back within 0.1 % of it. Each level is
+   held 128 us, where a 2.5 mV step is within 14 uV at slow_cold.
+7. The first linearity run failed because its running chop-period means
+   spanned the gaps between the converter's bursts. The recovery is read
+   only from the last, continuous burst.
+8. The overload record read 140 us of recovery at typical against the
+   short bench's 97 us. Its reference, read 120 to 180 us after DONE, sat
+   0.5 to 0.6 mV below the output's final value. The bottom plates of the
+   bank's off capacitors float below VSS after reset and drift back through
+   the switches' junctions over hundreds of microseconds, which moves the
+   band-pass gain by about 0.1 %. The record also prints the recovery
+   against the final value, which reads the bench's 97 us. The bank is
+   unchanged.

@@ -202,6 +202,9 @@ tb/.
 | qstep         | the quadrature reading after a code step from 8 to 4                |
 | temperature   | calibration at one temperature, gain and offset 10 C away           |
 | mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
+| path_gain     | the demod bench on 20 fixed-seed samples at slow_cold               |
+| outbuf_cm     | the in-phase path's output common mode, five samples a corner     |
+| overload      | the overload of the linearity bench after a whole calibration       |
 | precal        | the offset at code 16 before calibration, five samples a corner     |
 | records       | the model's records: code, frequency, temperature, noise, spikes    |
 | plots         | the datasheet's curves (installs matplotlib in build/venv)          |
