@@ -203,7 +203,7 @@ tb/.
 | temperature   | calibration at one temperature, gain and offset 10 C away           |
 | mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
 | path_gain     | the demod bench on 20 fixed-seed samples at slow_cold               |
-| outbuf_cm     | the in-phase path's output common mode, five samples a corner     |
+| outbuf_cm     | the in-phase path's output common mode, five samples a corner       |
 | overload      | the overload of the linearity bench after a whole calibration       |
 | precal        | the offset at code 16 before calibration, five samples a corner     |
 | records       | the model's records: code, frequency, temperature, noise, spikes    |
