@@ -177,7 +177,8 @@ records: rtl layout $(PYENV)
 
 # datasheet curves from a signoff run's spec folder and the records
 SPEC ?= build/signoff/naichop/spec
+# PLOTS=--runs draws only the curves of the run folders, not those of the records
 
 plots: $(PYENV)
 	python3 -m pip install -q matplotlib
-	python3 doc/img/plots.py $(SPEC) build/records build/signoff/naichop.sim.offset/spec/offset
+	python3 doc/img/plots.py $(PLOTS) $(SPEC) build/records build/signoff/naichop.sim.offset/spec/offset

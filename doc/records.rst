@@ -548,3 +548,108 @@ the ripple's aim of 0.05 % rms was missed at all three, as at the CI corners.
 
 The demod bench, with the output stage's offset under mismatch, and the
 whole-circuit benches were not run at the crossings.
+
+10 Gain yield, common mode, linearity and overload
+==================================================
+
+The runs below were made on the design with the resistor-ratio demodulator,
+the output stage's common-mode error amplifier and the band-pass at half its
+input transconductance, or on the branch that built each part, as named.
+
+10.1 Mismatch at slow_cold
+--------------------------
+
+`make mismatch JOBS=3` ran the offset bench of commit 534a231 (the circuits
+of the CI run in the README) on 20 fixed-seed samples at slow_cold. Samples
+3 and 14 gave no figures: their operating points did not converge and
+ngspice aborted the transient. The same deck of sample 3, run again by hand
+in a copy of its folder, converged at its operating point and ran to its
+end, so the failure is not tied to the sample. The table below gives the
+other 18 samples, summarised from their post scripts' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range
+   * - vos_uv (uV)
+     - -0.053
+     - 1.049
+     - -1.992 to 1.852
+   * - gain_cal (V/V)
+     - 101.61
+     - 0.441
+     - 100.70 to 102.36
+   * - ocm_mv (mV)
+     - -1.67
+     - 1.73
+     - -4.68 to 0.76
+   * - cal_code
+     - 4
+     - 0
+     - 4 to 4
+
+Against the record of section 4, the sigma of the calibrated gain fell from
+3.06 to 0.44 V/V, and every sample calibrated to code 4.
+
+10.2 Gain of the in-phase path
+------------------------------
+
+`make path_gain` ran the demod bench with the resistor-ratio demodulator on
+20 samples at slow_cold, on its own branch before the band-pass change (node
+1 then at ±0.2 V a side): gain_path 1.258 with a sigma of 0.00216 (0.17 %),
+range 1.2548 to 1.2621. Ten-sample runs there gave a sigma of 0.158, 0.172
+and 0.153 % at typical, slow_cold and fast_hot, against 2.38 % and 3.42 % at
+typical and slow_cold with the mirror demodulator. A run that removed one
+group's mismatch at a time put 2.1 % of the old spread on the mirror, 1.2 %
+on its cascodes and 0.19 % on the resistors.
+
+10.3 Output common mode of the in-phase path
+--------------------------------------------
+
+`make outbuf_cm` ran the in-phase path from a node-1 source at full scale on
+five samples a corner, on the output stage's branch (mirror demodulator).
+The output common mode less VDD/2 was -44.0 to +25.9, -21.4 to +44.6 and
+-41.0 to +21.4 mV at typical, slow_cold and fast_hot before the error
+amplifier, and -1.63 to +0.98, -3.41 to -0.55 and -0.20 to +2.41 mV with it.
+
+10.4 Overload after calibration
+-------------------------------
+
+`make overload` ran records/overload.sp once at typical, on the branch that
+built the linearity bench (before the band-pass change): calibration, the
++5 mV level, -20 mV for 100 us and +5 mV again. Against the output's final
+value the sampled output was back within 0.1 % 97.0 us after the return,
+the same as the linearity bench on that design. Against the reading taken
+120 to 180 us after DONE it read 140 us, because that reading still moved
+by about 0.1 % (doc/failures.rst, section 9). In the linearity bench of that
+design the nodes of the path came back in the order below after the return
+(typical, within 0.1 % of their excursion).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Node
+     - Back after
+   * - gain-stage output
+     - 5 us
+   * - node 1
+     - 42 us
+   * - band-pass node 2
+     - 58 us
+   * - output common mode, output stage's common-mode reference
+     - 62 to 65 us
+   * - nulling integrator, DCI
+     - 73 to 82 us
+   * - output stage input common mode, output
+     - 85 us
+   * - demodulator outputs (filter input)
+     - 98 us
+
+The output filter's linear settling from the clipped output predicts 99 us
+from its measured step response, against 97 us seen, so no saturated node
+holds the recovery beyond the filter.

@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "records"))
+import linearity as staircase  # noqa: E402
 import measure  # noqa: E402
 import mismatch_summary  # noqa: E402
 
@@ -159,18 +160,81 @@ def offsets(spec, mismatch):
     save(figure, "offset.png", "offset bench, extracted core, signoff run and make mismatch")
 
 
+def sample_values(folder, corner, name):
+    logs = sorted(glob.glob(os.path.join(folder, f"{corner}_sample_*", "post.log")))
+    if not logs:
+        raise measure.MeasureError(f"no {corner} samples in {folder}")
+    return [mismatch_summary.sample_figures(log, [name])[name] for log in logs]
+
+
+def spread(spec, mismatch, name, label, limits, image, source):
+    figure, axis = plt.subplots(figsize=SIZE)
+    folder = os.path.join(spec, "offset")
+    for number, corner in enumerate(CORNERS):
+        values = sample_values(folder, corner, name)
+        axis.plot([number] * len(values), values, "o", markersize=4, label=f"{corner}, {len(values)} samples")
+    values = sample_values(mismatch, "slow_cold", name)
+    axis.plot([3] * len(values), values, "x", markersize=4, label=f"slow_cold, {len(values)} samples (record)")
+    for limit in limits:
+        axis.axhline(limit, color="0.5", linewidth=0.8)
+    axis.set_xticks(range(4))
+    axis.set_xticklabels(CORNERS + ["slow_cold"], fontsize=7)
+    axis.set_ylabel(label)
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
+    save(figure, image, source)
+
+
+def linearity(spec):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2))
+    for corner in CORNERS:
+        data = measure.read_wrdata(os.path.join(spec, "linearity", corner, "linearity.dat"))
+        time = measure.column(data, "time")
+        held = measure.column(data, "v(sp)") - measure.column(data, "v(sn)")
+        times, samples = measure.sampled(time, held, measure.column(data, "v(sample)"), data["v(sample)"].max() / 2)
+        bottom.plot(times * 1e6, samples, STYLE[corner], linewidth=0.8, label=corner)
+        levels = [1e3 * level for level in staircase.LEVELS]
+        ends = [staircase.FIRST_STEP + k * staircase.DWELL for k in range(len(levels))]
+        readings = [measure.sampled_mean(times, samples, *staircase.window(end), staircase.CHOP_PERIOD)
+                    for end in ends]
+        line = [readings[0] + (readings[-1] - readings[0]) * k / (len(levels) - 1) for k in range(len(levels))]
+        span = readings[-1] - readings[0]
+        top.plot(levels, [100 * (r - l) / span for r, l in zip(readings, line)], STYLE[corner], marker="o",
+                 markersize=3, label=corner)
+    top.set_xlabel("bridge (mV)")
+    top.set_ylabel("departure (% of span)")
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("sampled output (V)")
+    bottom.set_xlim(1e6 * (staircase.RETURN - 120e-6), 1e6 * time[-1])
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    save(figure, "linearity.png", "linearity bench, extracted core, signoff run")
+
+
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plots.py SPEC_FOLDER RECORDS_FOLDER MISMATCH_FOLDER")
-    spec, records, mismatch = sys.argv[1:]
+    arguments = sys.argv[1:]
+    runs_only = arguments[:1] == ["--runs"]
+    if runs_only:
+        arguments = arguments[1:]
+    if len(arguments) != 3:
+        raise SystemExit("usage: plots.py [--runs] SPEC_FOLDER RECORDS_FOLDER MISMATCH_FOLDER")
+    spec, records, mismatch = arguments
     try:
-        gain_frequency(records)
-        phase_code(records)
-        gain_temperature(records)
-        noise(records)
-        residual(records)
+        if not runs_only:
+            gain_frequency(records)
+            phase_code(records)
+            gain_temperature(records)
+            noise(records)
+            residual(records)
         calibration(spec)
         offsets(spec, mismatch)
+        spread(spec, mismatch, "gain_cal", "calibrated gain (V/V)", [90, 110], "gain_spread.png",
+               "offset bench, extracted core, signoff run and make mismatch")
+        spread(spec, mismatch, "ocm_mv", "output common mode less VDD/2 (mV)", [-20, 20], "common_mode.png",
+               "offset bench, extracted core, signoff run and make mismatch")
+        linearity(spec)
     except (OSError, KeyError, measure.MeasureError) as error:
         raise SystemExit(f"plots: {error}")
 

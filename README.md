@@ -274,10 +274,30 @@ The design departs from its plan in the points below.
   a converter clocked from CLK sees at most about 0.2 % p-p of ripple in its
   samples at any sampling phase. Its output settles more slowly (about
   11 us of decay), and the benches read later after each step.
-- The output stage's common mode is held by a degenerated loop of low DC
-  gain. In block runs of the output stage under mismatch it sat 3 to 11 mV
-  off VCM, and 118 mV high in one sample at slow_cold. No CI row reads the
-  output common mode.
+- The output stage's common mode is held by its degenerated pair with a
+  common-mode error amplifier ahead of the pair's reference gate, so the
+  pair's current mismatch no longer reaches the output common mode.
+- The linearity bench does not calibrate: it sets the code that the bank
+  sweep finds nearest zero phase, with CAL_EN low, which is the code that
+  the chain's calibration reaches (code_error_lsb 0 at every CI corner).
+  Each of its levels is held 128 us, which makes it the dearest bench of
+  the run; shorter levels read the staircase during the output filter's
+  ringing (doc/failures.rst, section 9).
+- The overload recovery misses 100 us at slow_cold and stands on the
+  pending list with its figure. The output filter settles linearly from the
+  clipped output, and at slow_cold its poles sit about 20 % lower than at
+  typical. A third-order filter with a higher corner was tried on a branch
+  of its own and is not in this design.
+- The bottom plates of the bank's off capacitors float and drift back
+  through the switches' junctions for hundreds of microseconds after reset,
+  which moves the band-pass gain by about 0.1 % (doc/failures.rst,
+  section 9). The benches read the gain 35 us after DONE, inside that drift.
+- Halving the band-pass input transconductor raised the input noise by
+  about 3 nV/rtHz at every corner, because the band-pass's own noise is
+  now referred through half the transconductance.
+- Two of the 20 samples of `make mismatch` did not converge at their
+  operating point and gave no figures; the same deck converged when run
+  again by hand (doc/records.rst, section 10).
 - The converter's sampler in the benches has no non-overlap generator: its
   sampling and reset gates cross within one inverter delay. It runs in
   bursts, from 20 us before each reading to its end, because a 40 us
@@ -290,3 +310,9 @@ The design departs from its plan in the points below.
   section 9); the demod bench and the whole-circuit benches did not.
 - The band-pass, demodulators, output stage, comparator, bias and drivers
   are not drawn.
+- The chain's calibration curve, the offset, gain and common-mode spreads
+  and the linearity curve of the datasheet come from the CI run of section
+  3. The model's records and their curves (gain against frequency, code and
+  temperature, noise, spike residual) were not made again on this design:
+  a run of `make records` was stopped to leave the CI run its cores, so
+  those curves still show the design of commit bd065ff.
