@@ -20,6 +20,12 @@ VEN  CAL_EN 0 {vdd}
 * converter bursts, from 20 us before each reading to its end
 VCEN CONVEN 0 pwl(0 0 179.5u 0 179.51u {vdd} 208u {vdd} 208.01u 0 315.5u 0 315.51u {vdd})
 
+* operating point
+* In two slow_cold mismatch samples every operating-point method failed under
+* ngspice's default iteration limits, and the transient could not step on
+* from the pseudo-transient solution. The limits are raised for this deck.
+.option itl1=500 itl2=500 itl4=100
+
 XDUT INP INN CALP CALN OUTP OUTN IBIAS PH PQ CAL T4 T3 T2 T1 T0 STROBE DUMP CMP VDD 0 naichop
 
 .control
