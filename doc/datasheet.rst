@@ -112,10 +112,14 @@ was run, over their fixed-seed samples. Typ is the typical corner, the mean
 of its samples for offsets. The view says what was simulated: extracted core
 means the whole circuit on transistors with the modulator and the gain stage
 as extracted from their layout and the other blocks as schematics with
-junction areas and estimated wire loads. CI is the whole `signoff run` that
-.ci/run made on a clean clone of commit 320e5cd; make targets are records
-outside CI (doc/records.rst), made on commit bd065ff or earlier, before the
-output stage, with 1 pF on each output.
+junction areas and estimated wire loads. Rows whose run is CI come from
+the `signoff run` that .ci/run made on a clean clone of commit e6cfb93 where
+that run had finished (chain and startup at three corners, offset at
+typical), and otherwise from the complete CI run of commit 320e5cd, before
+this design's changes to the band-pass, demodulator and output stage. Runs
+marked sim are `signoff sim` runs of one bench on the circuits of commit
+be64e51, the present design. Make targets are records outside CI
+(doc/records.rst), on the commits named there.
 
 .. list-table::
    :header-rows: 1
@@ -131,25 +135,25 @@ output stage, with 1 pF on each output.
      - Run
    * - Gain, DC
      - after calibration
-     - 101.80
-     - 103.33
-     - 103.33
+     - 102.16
+     - 103.22
+     - 103.22
      - V/V
      - extracted core
      - CI, chain
    * - Gain at 5 kHz
      - after calibration
-     - 99.24
-     - 101.29
-     - 101.29
+     - 99.40
+     - 101.13
+     - 101.13
      - V/V
      - extracted core
      - CI, chain
    * - Full-scale error
      - ±5 mV, share of 0.5 V
-     - 1.81
-     - 3.35
-     - 3.35
+     - 2.18
+     - 3.22
+     - 3.22
      - %
      - extracted core
      - CI, chain
@@ -186,13 +190,37 @@ output stage, with 1 pF on each output.
      - extracted core
      - make precal
    * - Calibrated gain
-     - 15 mismatch samples
-     - 92.90
-     -
-     - 105.73
+     - 5 samples at typical, 18 at slow_cold
+     - 100.70
+     - 103.57
+     - 103.87
      - V/V
      - extracted core
-     - CI, offset
+     - CI, offset (typical); make mismatch
+   * - Output common mode
+     - full scale, less VDD/2, 5 samples at typical, 18 at slow_cold
+     - -4.68
+     - -0.25
+     - 1.28
+     - mV
+     - extracted core
+     - CI, offset (typical); make mismatch
+   * - End-point nonlinearity
+     - -5 to +5 mV, share of the span
+     - 0.0034
+     - 0.011
+     - 0.011
+     - %
+     - extracted core
+     - sim, linearity (slow_cold; typical on commit 7595a86)
+   * - Overload recovery
+     - -20 mV to +5 mV, to 0.1 % of the settled output
+     -
+     -
+     - 131
+     - us
+     - extracted core
+     - sim, linearity (slow_cold)
    * - Calibration time
      - from RST_N release
      - 162.5
@@ -211,12 +239,12 @@ output stage, with 1 pF on each output.
      - CI, chain
    * - Input noise density at 250 kHz
      - .noise estimate
-     - 28.45
-     - 31.19
-     - 32.76
+     - 31.45
+     - 34.40
+     - 36.07
      - nV/rtHz
      - extracted core
-     - CI, noise
+     - sim, noise (commit b04b272)
    * - Chopped input noise density
      - 10 Hz to 5 kHz
      - 31.7
@@ -227,9 +255,9 @@ output stage, with 1 pF on each output.
      - make records
    * - Supply current
      - typical only is bound
-     - 302.0
-     - 353.7
-     - 412.9
+     - 290.0
+     - 332.9
+     - 381.5
      - uA
      - extracted core
      - CI, chain
@@ -267,9 +295,9 @@ output stage, with 1 pF on each output.
      - CI, loops
    * - Start-up settling
      - from VDD at 90 %
-     - 0.91
-     - 0.91
-     - 1.78
+     - 1.13
+     - 4.42
+     - 4.42
      - us
      - extracted core
      - CI, startup
@@ -323,33 +351,33 @@ output stage, with 1 pF on each output.
      - CI, outbuf
    * - Gain change, converter load
      - 1 pF a side sampled at 1 MHz, against 1 pF
-     - 0.125
-     - 0.131
-     - 0.166
+     - 0.188
+     - 0.204
+     - 0.281
      - %
      - schematic
-     - CI, outbuf
+     - sim, outbuf
    * - Sampler settling error
      - end of the 500 ns phase, share of the output
-     - 0.0058
-     - 0.0058
-     - 0.0122
+     - 0.0119
+     - 0.0119
+     - 0.0207
      - %
      - schematic
-     - CI, outbuf
+     - sim, outbuf
    * - Output ripple, rms
      - full scale, 1 pF, share of the output
-     - 0.060
-     - 0.081
-     - 0.123
+     - 0.055
+     - 0.075
+     - 0.116
      - %
      - schematic
-     - CI, outbuf
+     - sim, outbuf
    * - Spread of the converter's samples
      - p-p within a chop period, ±5 mV, share of the mean
-     - 0.061
-     - 0.086
-     - 0.196
+     - 0.063
+     - 0.078
+     - 0.263
      - %
      - extracted core
      - CI, chain
@@ -363,20 +391,20 @@ output stage, with 1 pF on each output.
      - CI, demod
    * - Phase margin, output stage DM loop
      - sampler as load
-     - 67.8
-     - 72.3
-     - 79.2
+     - 69.1
+     - 73.4
+     - 79.6
      - deg
      - schematic
-     - CI, loops
+     - sim, loops
    * - Phase margin, output stage CM loop
      - sampler as load
-     - 64.1
-     - 67.4
-     - 69.2
+     - 62.8
+     - 66.2
+     - 68.1
      - deg
      - schematic
-     - CI, loops
+     - sim, loops
    * - Phase margin, offset-nulling loop
      - 
      - 85.2
@@ -387,12 +415,12 @@ output stage, with 1 pF on each output.
      - CI, loops
    * - Phase margin, demodulator CM loop
      - through the output stage
-     - 98.9
-     - 99.2
-     - 99.9
+     - 92.2
+     - 92.9
+     - 93.7
      - deg
      - schematic
-     - CI, loops
+     - sim, loops
    * - Model gain
      - at the model's code
      - 102.48
@@ -455,11 +483,12 @@ loads) and from the demod bench (its own offset with its inputs open).
 5 Typical performance curves
 ============================
 
-The curves below are drawn by doc/img/plots.py (`make plots`) from the
-records of `make records` and `make mismatch` and from the run folders of the
-CI run of commit bd065ff, before the output stage, with 1 pF on each output.
-They were not redrawn for the CI run of section 4. The source of each is
-printed in its lower corner.
+The curves below are drawn by doc/img/plots.py (`make plots`). Figures 3,
+4, 8, 9 and 10 come from the run folders of the CI run of section 4 and the
+mismatch record of doc/records.rst, section 10. Figures 1, 2, 5, 6 and 7
+come from the model's records of commit bd065ff, before the output stage
+and before the band-pass's input transconductor was halved, and were not
+redrawn for this design. The source of each is printed in its lower corner.
 
 Figure 1 gives the calibrated gain against input frequency at the code that
 the model finds nearest zero phase at each corner. It is the model on block
@@ -504,6 +533,23 @@ spike bench (0.43 mV). That bench measured a time constant of 0.28 to
 0.78 ns.
 
 .. image:: img/residual.png
+
+Figure 8 gives the calibrated gain of every mismatch sample: five at each
+corner from the CI run and 18 at slow_cold from `make mismatch`.
+
+.. image:: img/gain_spread.png
+
+Figure 9 gives the output common mode at full scale less VDD/2 for the same
+samples.
+
+.. image:: img/common_mode.png
+
+Figure 10 gives, above, the departure of the sampled output from the
+end-point line over the five bridge levels of the linearity bench and,
+below, the sampled output through the overload of -20 mV and the return to
++5 mV, at the three corners.
+
+.. image:: img/linearity.png
 
 6 Operation
 ===========
@@ -572,8 +618,15 @@ so an unsynchronized converter sees it as a small rms noise, and a converter
 clocked from CLK sees it as a spread of its samples within each chop period.
 The output offset of the stage is nulled by a chopper-stabilized loop
 clocked by PH, so it adds tens of microvolts at the output, a fraction of a
-microvolt at the input. The transimpedance R2 is the demodulator's old load
-resistor, so the gain is still set by resistor ratios.
+microvolt at the input. The demodulator's output current is the current of
+a resistor from a regulated node to its follower's output, and the output
+stage's transimpedance R2 is of the same res_high_po width, so the gain is
+set by resistor ratios and no mirror enters it. The output common mode is
+held at VCM (VDD/2) by the output stage's common-mode loop, whose error
+amplifier integrates the difference, so a converter that resets to its own
+mid-rail takes only a few millivolts of common-mode step. Over the 18
+samples of the mismatch record at slow_cold it sat -4.7 to +0.8 mV from
+VDD/2 at full scale.
 
 7.3 Supply, bias and reference
 ------------------------------
@@ -587,6 +640,25 @@ The calibration voltage of 5 mV is
 divided from a 1.2 V reference by kit resistors outside the IP in the
 testbench; its accuracy sets the search's input level only, not the gain.
 The common mode of the outputs follows VDD/2.
+
+7.4 Linearity and overload
+--------------------------
+
+Node 1 swings ±0.11 V a side at full scale, where the band-pass's
+transconductors are far from compression. The linearity bench steps the
+bridge through -5, -2.5, 0, +2.5 and +5 mV at the code nearest zero phase
+and reads the converter's samples; its end-point nonlinearity was 0.0034 %
+of the span at slow_cold (a `signoff sim` of the circuits of commit
+be64e51), and 0.011 % at typical on commit 7595a86, before the
+demodulator's change (Figure 10 is drawn from the CI run once it has all
+three corners). A bridge that goes beyond
+full scale saturates the path: node 1 clips near twice full scale and the
+sampled output near -1.36 V differential at slow_cold. After four times full
+scale the output is back within 0.1 % of its settled value 131 us after the
+bridge returns at slow_cold, in the same run. The 20 kHz
+output filter sets that time, because it settles linearly from the clipped
+output, and its poles sit lowest at slow_cold, where the recovery misses the
+project's 100 us.
 
 8 Layout
 ========

@@ -282,3 +282,11 @@ notes 7 to 10 from the benches that read the converter's samples.
    band-pass gain by about 0.1 %. The record also prints the recovery
    against the final value, which reads the bench's 97 us. The bank is
    unchanged.
+9. Samples 3 and 14 of `make mismatch` at slow_cold, and sample 3 again in
+   the CI run of commit e6cfb93, gave no figures: every operating-point
+   method failed, and the transient could not step on from the
+   pseudo-transient solution. The same deck of sample 3, run by hand in a
+   copy of its folder while the machine was less loaded, converged, so the
+   cause was not found. The offset deck raises ngspice's iteration limits
+   (itl1 and itl2 to 500, itl4 to 100), and a `signoff sim` of samples 1 to
+   3 at slow_cold then converged at every operating point.

@@ -16,7 +16,8 @@ fingers merged) and the other blocks as schematics with junction areas and
 estimated wire loads. Each figure below was printed by the run named, and
 failures are listed with the rest. Sections 1 to 8 come from before the
 output stage, with 1 pF on each output, and were not repeated with it;
-section 9 gives the output stage's own benches at the crossings.
+section 9 gives the output stage's own benches at the crossings, and
+section 10 the runs of the present design.
 
 1 Crossings
 ===========
@@ -564,7 +565,8 @@ of the CI run in the README) on 20 fixed-seed samples at slow_cold. Samples
 3 and 14 gave no figures: their operating points did not converge and
 ngspice aborted the transient. The same deck of sample 3, run again by hand
 in a copy of its folder, converged at its operating point and ran to its
-end, so the failure is not tied to the sample. The table below gives the
+end, but sample 3 failed again in the CI run of commit e6cfb93; the offset
+deck now raises ngspice's iteration limits (doc/failures.rst, section 9). The table below gives the
 other 18 samples, summarised from their post scripts' figures.
 
 .. list-table::

@@ -56,110 +56,104 @@ The blocks are connected as shown below.
 
 ## 3 Results
 
-Every figure below was printed, at the corner named, by the whole `signoff
-run` that .ci/run made on a clean clone of commit 320e5cd (2026-12-25), which
-ended SIGNOFF PASS for both configurations. In that run the modulator and the
-gain stage are simulated as extracted from their layout (Magic's extraction
-with parallel fingers merged) and every other block as a schematic with
-junction areas and estimated wire loads; chop_in_ron is the modulator alone,
-extracted. The whole-circuit benches (chain, offset, the model's transient)
-load OUTP and OUTN with a converter's input branch, 1 pF a side sampled at
-1 MHz, and read its caps at the end of each sampling phase. The outbuf bench
-runs the in-phase path from a node-1 source under its three loads. The model
-rows are the model on block runs of the same netlists, compared with a
-whole-circuit transient. Each row gives the bench that made the figure. Rows
-of the offset and demod benches give the smallest and largest of five
-fixed-seed mismatch samples.
+The circuits of this design were last changed in commit be64e51. A whole
+.ci/run on a clean clone of commit e6cfb93 was started on them; at the time
+of writing it had finished the chain and startup benches at the three
+corners and the offset bench at typical, and its offset sample 3 at
+slow_cold had failed at its operating point, which commit ab30170 mends in
+the bench (doc/failures.rst, section 9). No complete CI run of this design
+was seen here. The figures below name their run: "CI" is that run of commit
+e6cfb93, "sim" a `signoff sim` of one bench at one corner on the same
+circuits (commits be64e51 to e6cfb93, which change no circuit), and
+"record" a make target of doc/records.rst, section 10. In every run the
+modulator and the gain stage are simulated as extracted from their layout
+and every other block as a schematic with junction areas and estimated
+wire loads; the whole-circuit benches load OUTP and OUTN with a converter's
+input branch and read its caps. Ranges are over five fixed-seed mismatch
+samples unless named.
 
-| Figure                          | Limit            | typical         | slow_cold       | fast_hot        | Bench        |
-|---------------------------------|------------------|-----------------|-----------------|-----------------|--------------|
-| fullscale_error_pct (%)         | ≤ 10             | 3.35            | 1.81            | 2.02            | chain        |
-| gain_dc (V/V)                   | 90 to 110        | 103.33          | 101.80          | 102.00          | chain        |
-| gain_5k (V/V)                   | 90 to 110        | 101.29          | 99.24           | 100.14          | chain        |
-| ripple_pct (%)                  | ≤ 0.3 (own)      | 0.086           | 0.196           | 0.061           | chain        |
-| idd_ua (uA)                     | ≤ 400, typical   | 353.67          | 301.97          | 412.90          | chain        |
-| idd_ua, budget (uA)             | ≤ 385 (own)      | 353.67          |                 |                 | chain        |
-| cal_time_us (us)                | ≤ 200            | 162.5           | 162.5           | 162.5           | chain        |
-| cal_code, ac_code               |                  | 12, 12          | 4, 4            | 23, 23          | chain        |
-| code_error_lsb (LSB)            | -1 to 1          | 0               | 0               | 0               | chain        |
-| q_settle_lsb (LSB)              | ≤ 0.15 (own)     | 0.032           | 0.029           | 0.087           | chain        |
-| q_dump_lsb (LSB)                | ≤ 0.05 (own)     | 0.006           | 0.012           | 0.005           | chain        |
-| vos_uv (uV)                     | -30 to 30        | -0.11 to 3.15   | -0.67 to 2.58   | 0.19 to 4.26    | offset       |
-| gain_cal (V/V)                  |                  | 97.2 to 105.4   | 92.9 to 105.7   | 96.8 to 102.5   | offset       |
-| vos_out_mv (mV)                 | ±0.5 (own)       | -0.216 to -0.026 | -0.310 to 0.002 | -0.185 to -0.048 | demod       |
-| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.027 to -0.005 | -0.042 to 0.002 | -0.031 to 0.005 | demod       |
-| gain_change_10meg_pct (%)       | ±0.5 (own)       | -0.00001        | -0.00003        | -0.00001        | outbuf       |
-| gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.132           | 0.167           | 0.125           | outbuf       |
-| settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0058          | 0.0085          | 0.0122          | outbuf       |
-| ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.081           | 0.060           | 0.123           | outbuf       |
-| en_250k_nv (nV/rtHz)            | ≤ 40             | 31.19           | 28.45           | 32.76           | noise        |
-| pm_gain_dm_deg (deg)            | ≥ 50             | 60.1            | 56.5            | 64.0            | loops        |
-| pm_gain_cm_deg (deg)            | ≥ 50             | 60.4            | 62.3            | 59.4            | loops        |
-| pm_filter_deg (deg)             | ≥ 50             | 52.3            | 58.1            | 62.2            | loops        |
-| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 72.3            | 79.2            | 67.8            | loops        |
-| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 67.4            | 69.2            | 64.1            | loops        |
-| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.7            | 85.2            | 86.3            | loops        |
-| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 99.2            | 99.9            | 98.9            | loops        |
-| t0_gain_dm                      | ≥ 14 (own)       | 19.2            | 23.6            | 15.5            | loops        |
-| settle_us (us)                  | ≤ 20             | 0.91            | 1.78            | 0.93            | startup      |
-| ron_n_ohm (ohm)                 | ≤ 200 (own)      | 38.2            | 157.9           | 25.9            | chop_in      |
-| bp_q                            | 4.5 to 5.5 (own) | 5.01            | 5.05            | 4.94            | bandpass     |
-| gain_model (V/V)                |                  | 104.31          | 103.12          | 102.48          | model        |
-| gain_transistor (V/V)           |                  | 103.48          | 101.88          | 101.98          | model        |
-| gain_error_pct (%)              | -2 to 2          | 0.81            | 1.22            | 0.49            | model        |
-| gain_model (V/V)                | 90 to 110 (own)  | 104.31          | 103.12          | 102.48          | model_blocks |
-| cases, failures                 | ≥ 32, 0          | 75, 0           |                 |                 | logic        |
-| unknown_outputs                 | 0                | 0               |                 |                 | logic        |
-| route_violations                | 0                | 0               |                 |                 | flow         |
-| setup, hold slack, slow (ns)    | ≥ 0              | 20.02, 0.669    |                 |                 | flow         |
-| setup, hold slack, fast (ns)    | ≥ 0              | 19.99, 0.166    |                 |                 | flow         |
+| Figure                          | Limit            | typical          | slow_cold        | fast_hot         | Run             |
+|---------------------------------|------------------|------------------|------------------|------------------|-----------------|
+| fullscale_error_pct (%)         | ≤ 10             | 3.22             | 2.18             | 2.37             | CI, chain       |
+| gain_dc (V/V)                   | 90 to 110        | 103.22           | 102.16           | 102.37           | CI, chain       |
+| gain_5k (V/V)                   | 90 to 110        | 101.13           | 99.40            | 100.45           | CI, chain       |
+| ripple_pct (%)                  | ≤ 0.3 (own)      | 0.078            | 0.263            | 0.063            | CI, chain       |
+| idd_ua (uA)                     | ≤ 400, typical   | 332.93           | 290.00           | 381.46           | CI, chain       |
+| idd_ua, budget (uA)             | ≤ 385 (own)      | 332.93           |                  |                  | CI, chain       |
+| cal_time_us (us)                | ≤ 200            | 162.5            | 162.5            | 162.5            | CI, chain       |
+| cal_code, ac_code               |                  | 12, 12           | 4, 4             | 23, 23           | CI, chain       |
+| code_error_lsb (LSB)            | -1 to 1          | 0                | 0                | 0                | CI, chain       |
+| q_settle_lsb (LSB)              | ≤ 0.15 (own)     | 0.020            | 0.055            | 0.085            | CI, chain       |
+| q_dump_lsb (LSB)                | ≤ 0.05 (own)     | 0.006            | 0.013            | 0.005            | CI, chain       |
+| settle_us (us)                  | ≤ 20             | 4.42             | 1.13             | 3.30             | CI, startup     |
+| vos_uv (uV)                     | -30 to 30        | -0.28 to 1.10    | -1.99 to 1.85 (18) |                | CI; record      |
+| gain_cal (V/V)                  | 90 to 110 (own)  | 103.26 to 103.87 | 100.70 to 102.36 (18) |             | CI; record      |
+| ocm_mv (mV)                     | ±20 (own)        | -2.58 to 1.28    | -4.68 to 0.76 (18) |                | CI; record      |
+| inl_pct (%)                     | ≤ 0.1 (own)      |                  | 0.0034           |                  | sim, linearity  |
+| recovery_us (us)                | ≤ 100 (own)      |                  | 131 (pending)    |                  | sim, linearity  |
+| vos_out_mv (mV)                 | ±0.5 (own)       | -0.127 to 0.170  |                  |                  | sim, demod      |
+| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.038 to 0.050  |                  |                  | sim, demod      |
+| gain_path, sigma/mean (%)       |                  | 0.18             |                  |                  | sim, demod      |
+| gain_change_10meg_pct (%)       | ±0.5 (own)       | -0.00001         | -0.00004         | -0.00002         | sim, outbuf     |
+| gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.204            | 0.281            | 0.188            | sim, outbuf     |
+| settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0119           | 0.0124           | 0.0207           | sim, outbuf     |
+| ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.075            | 0.055            | 0.116            | sim, outbuf     |
+| pm_gain_dm_deg (deg)            | ≥ 50             | 60.0             | 56.4             | 64.0             | sim, loops      |
+| pm_gain_cm_deg (deg)            | ≥ 50             | 60.3             | 62.1             | 59.3             | sim, loops      |
+| pm_filter_deg (deg)             | ≥ 50             | 62.1             | 61.4             | 64.8             | sim, loops      |
+| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 73.4             | 79.6             | 69.1             | sim, loops      |
+| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 66.2             | 68.1             | 62.8             | sim, loops      |
+| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.6             | 85.1             | 86.3             | sim, loops      |
+| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 92.9             | 93.7             | 92.2             | sim, loops      |
+| t0_gain_dm                      | ≥ 14 (own)       | 19.2             | 23.6             | 15.5             | sim, loops      |
+| bp_q                            | 4.5 to 5.5 (own) | 5.02             | 5.02             | 4.98             | CI, chain       |
+| gain_error_pct (%)              | -2 to 2          | 0.21             |                  |                  | sim, model      |
 
-The same run of signoff/naichop_core.toml judged the drawn cells alone on
-Magic's own extraction: zero DRC errors in both decks, both cells matched in
-LVS, and the core rows on the gain stage's loops were met at the three
-corners. All four planted faults were caught: the band-pass damping
-resistors at half length took bandpass_q to 3.57 to 3.59, a modulator gate
-wired to the wrong drive failed LVS, the output stage's transimpedance
-resistors at half length took the model's gain to 51.3 to 52.2 V/V, and the
-search's keep decision inverted failed 73 of the 75 logic cases.
+The noise bench, run on commit b04b272 (the band-pass change, with the
+mirror demodulator, which node 1 sees only as gate load), gave en_250k_nv of
+34.40, 31.45 and 36.07 nV/rtHz against 40, about 3 nV/rtHz above the design
+before the change. The linearity bench at typical, on commit 7595a86 (the
+band-pass change with the mirror demodulator), gave inl_pct 0.011 % and
+recovery_us 101 us. The drawn core's rows, the logic and the flow are
+unchanged by this design and were met in the earlier CI runs; the planted
+faults of the band-pass damping and the output stage's R2 were retyped for
+the new lengths (tests/faults) and not run here.
 
-Every row of the specification and every row of the project's own is met at
-every corner. The offset stretch of 10 uV is met at every corner, the noise
-stretch of 25 nV/rtHz at none, and the output ripple's aim of 0.05 % rms
-(a stretch row) at none. The rows marked own are the project's, from the
-design reviews. The datasheet (doc/datasheet.rst) gives the electrical
-characteristics with the records outside CI, the curves, operation,
-application information and layout, and doc/records.rst gives the records
-themselves.
+Every row of the specification was met in the runs above. Of the project's
+own rows, overload_recovery misses at slow_cold and stands on the pending
+list (signoff/pending). The offset stretch of 10 uV is met, the noise
+stretch of 25 nV/rtHz is not, and the output ripple's aim of 0.05 % rms is
+not. The rows marked own are the project's, from the design reviews.
 
 ### Supply current by block
 
 The table below gives each block's current from VDD at typical, from the
 operating point of the `current` bench (bridge at zero, code 12, switches
-held still as after calibration), run by `make current` on the design before
-the output stage (commit 96e4716) and with it (commit 320e5cd); `signoff
-run` does not run that bench, since no row reads it. The bias block's figure includes the
-references that it sources into the other blocks' own diodes, the output
-stage's 2 uA among them. The switching current of the drivers is not in an
-operating point; it is the difference to the chain's transient mean
-(idd_ua, 336.06 uA before and 353.67 uA with the output stage, CI runs of
-section 3).
+held still as after calibration), run by `make current` before the output
+stage (commit 96e4716), with it (commit 320e5cd) and on this design (a
+`signoff sim` of the circuits of commit be64e51); `signoff run` does not run
+that bench, since no row reads it. The bias block's figure includes the
+references that it sources into the other blocks' own diodes. The switching
+current of the drivers is not in an operating point; it is the difference
+to the chain's transient mean (idd_ua).
 
-| Block         | Instance | before (uA) | with outbuf (uA) |
-|---------------|----------|-------------|------------------|
-| bias          | XBIAS    | 57.16       | 59.66            |
-| gain_stage    | XGAIN    | 148.1       | 148.1            |
-| bandpass      | XBP      | 118.1       | 118.1            |
-| demod         | XDMI     | 5.88        | 5.86             |
-| demod_q       | XDMQ     | 5.88        | 5.88             |
-| outbuf        | XOUT     |             | 15.1             |
-| comparator    | XCMP     | 0.001       | 0.001            |
-| drivers       | XDRV     | 0.012       | 0.012            |
-| chop_in       | XCHOP    | 0.000       | 0.000            |
-| total         |          | 335.2       | 352.8            |
+| Block         | Instance | before (uA) | with outbuf (uA) | this design (uA) |
+|---------------|----------|-------------|------------------|------------------|
+| bias          | XBIAS    | 57.16       | 59.66            | 59.66            |
+| gain_stage    | XGAIN    | 148.1       | 148.1            | 148.1            |
+| bandpass      | XBP      | 118.1       | 118.1            | 96.87            |
+| demod         | XDMI     | 5.88        | 5.86             | 6.22             |
+| demod_q       | XDMQ     | 5.88        | 5.88             | 6.19             |
+| outbuf        | XOUT     |             | 15.1             | 15.17            |
+| comparator    | XCMP     | 0.001       | 0.001            | 0.001            |
+| drivers       | XDRV     | 0.012       | 0.012            | 0.012            |
+| chop_in       | XCHOP    | 0.000       | 0.000            | 0.000            |
+| total         |          | 335.2       | 352.8            | 332.2            |
 
-The typical total is held to 385 uA (the project's row supply_budget), so
-that the high-impedance input still fits under the specification's 400 uA.
+The band-pass's input transconductor now runs at half its current, which
+gives back 21 uA. The typical total is held to 385 uA (the project's row
+supply_budget), so that the high-impedance input still fits under the
+specification's 400 uA.
 
 ## 4 Use
 
@@ -212,11 +206,25 @@ tb/.
 
 ## 5 Simulation cost
 
-The CI run of section 3 took 12,803 CPU s (3.56 CPU hours) and 30.1 minutes
-of wall time on eight cores for the whole of .ci/run. That is over the
-budget of 3.5 CPU hours by about 200 s, and on a two-core machine it would
-take about 107 minutes against CI's limit of 120. The datasheet, section 9,
-gives the cost of every bench.
+The last complete CI run, of commit 320e5cd before this design, took
+12,803 CPU s (3.56 CPU hours) and 30.1 minutes of wall time on eight cores.
+This design adds three costs, measured in `signoff sim` runs on a machine
+shared with other runs: the linearity bench, 1,244 to 1,314 CPU s a corner
+(924 us of whole-circuit transient at about 1.35 CPU s a microsecond, after
+a bank sweep); the demod bench's full-scale copy, about 19 CPU s a sample
+(about 290 s over its fifteen samples); and nothing measurable in the new
+circuits themselves. The whole run should therefore take about 16,900 CPU s
+(4.7 CPU hours), about 38 minutes on eight cores and more than CI's limit of
+120 minutes on two. No complete run of this design was timed here. The
+datasheet, section 9, gives the cost of every bench from the earlier run.
+
+The linearity bench's time goes on its first level (152 us from the
+operating point), five levels of 128 us, a 100 us overload and 160 us of
+recovery. Two cheaper schedules were tried and dropped (doc/failures.rst,
+section 9): 48 us levels with the settling taken out by one step response
+read 0.231 % against 0.152 %, and 64 us levels after an equal step read
+the levels in the middle of the output filter's ringing. A longer
+simulator step saved 11 %.
 
 The output stage and the converter's sampler made every whole-circuit run
 dearer. A 40 us probe of the amplifier at typical (CAL_EN low, outside CI)
@@ -295,9 +303,11 @@ The design departs from its plan in the points below.
 - Halving the band-pass input transconductor raised the input noise by
   about 3 nV/rtHz at every corner, because the band-pass's own noise is
   now referred through half the transconductance.
-- Two of the 20 samples of `make mismatch` did not converge at their
-  operating point and gave no figures; the same deck converged when run
-  again by hand (doc/records.rst, section 10).
+- Two of the 20 samples of `make mismatch`, and one of the CI run, did
+  not converge at their operating point and gave no figures; the same deck
+  converged when run again by hand. The offset deck raises ngspice's
+  iteration limits, and its cause is not known (doc/failures.rst,
+  section 9).
 - The converter's sampler in the benches has no non-overlap generator: its
   sampling and reset gates cross within one inverter delay. It runs in
   bursts, from 20 us before each reading to its end, because a 40 us
