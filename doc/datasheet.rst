@@ -631,9 +631,9 @@ VDD/2 at full scale.
 7.3 Supply, bias and reference
 ------------------------------
 
-The IP draws 353.7 uA at typical, 302.0 uA at slow_cold and 412.9 uA at
+The IP draws 332.9 uA at typical, 290.0 uA at slow_cold and 381.5 uA at
 fast_hot in the chain of the CI run of section 4; the specification bounds
-the typical figure only. The output stage takes 15.1 uA of it at typical and
+the typical figure only. The output stage takes 15.2 uA of it at typical and
 the bias block 2 uA more for it (`make current`, operating point).
 IBIAS takes 10 uA, which every testbench feeds from a 10 uA source to VDD.
 The calibration voltage of 5 mV is
