@@ -483,12 +483,12 @@ loads) and from the demod bench (its own offset with its inputs open).
 5 Typical performance curves
 ============================
 
-The curves below are drawn by doc/img/plots.py (`make plots`). Figures 3,
-4, 8, 9 and 10 come from the run folders of the CI run of section 4 and the
-mismatch record of doc/records.rst, section 10. Figures 1, 2, 5, 6 and 7
-come from the model's records of commit bd065ff, before the output stage
-and before the band-pass's input transconductor was halved, and were not
-redrawn for this design. The source of each is printed in its lower corner.
+The curves below are drawn by doc/img/plots.py (`make plots`) from the
+records of `make records` and `make mismatch` and from the run folders of the
+CI run of commit bd065ff, before the output stage and before this design's
+changes to the band-pass, demodulator and output stage, with 1 pF on each
+output. They were not redrawn for this design. The source of each is
+printed in its lower corner.
 
 Figure 1 gives the calibrated gain against input frequency at the code that
 the model finds nearest zero phase at each corner. It is the model on block
@@ -534,22 +534,11 @@ spike bench (0.43 mV). That bench measured a time constant of 0.28 to
 
 .. image:: img/residual.png
 
-Figure 8 gives the calibrated gain of every mismatch sample: five at each
-corner from the CI run and 18 at slow_cold from `make mismatch`.
-
-.. image:: img/gain_spread.png
-
-Figure 9 gives the output common mode at full scale less VDD/2 for the same
-samples.
-
-.. image:: img/common_mode.png
-
-Figure 10 gives, above, the departure of the sampled output from the
-end-point line over the five bridge levels of the linearity bench and,
-below, the sampled output through the overload of -20 mV and the return to
-+5 mV, at the three corners.
-
-.. image:: img/linearity.png
+The plot script also draws the calibrated gain and the output common mode
+of every mismatch sample and the linearity bench's staircase and overload
+(gain_spread.png, common_mode.png and linearity.png) from a CI run's
+folders. No complete CI run of this design existed when this datasheet was
+written, so those curves are not yet drawn.
 
 6 Operation
 ===========
