@@ -320,9 +320,9 @@ The design departs from its plan in the points below.
   section 9); the demod bench and the whole-circuit benches did not.
 - The band-pass, demodulators, output stage, comparator, bias and drivers
   are not drawn.
-- The chain's calibration curve, the offset, gain and common-mode spreads
-  and the linearity curve of the datasheet come from the CI run of section
-  3. The model's records and their curves (gain against frequency, code and
-  temperature, noise, spike residual) were not made again on this design:
-  a run of `make records` was stopped to leave the CI run its cores, so
-  those curves still show the design of commit bd065ff.
+- The datasheet's curves were not redrawn for this design. The plot script
+  draws the new gain-spread, common-mode and linearity curves from a
+  complete CI run's folders, and none was seen here; a run of `make
+  records` for the model's curves was stopped to leave the CI run its
+  cores. Every curve still shows the design of commit bd065ff, and the
+  datasheet says so.
