@@ -288,5 +288,7 @@ notes 7 to 10 from the benches that read the converter's samples.
    pseudo-transient solution. The same deck of sample 3, run by hand in a
    copy of its folder while the machine was less loaded, converged, so the
    cause was not found. The offset deck raises ngspice's iteration limits
-   (itl1 and itl2 to 500, itl4 to 100), and a `signoff sim` of samples 1 to
-   3 at slow_cold then converged at every operating point.
+   (itl1 and itl2 to 500, itl4 to 100). A `signoff sim` of samples 1 to 3
+   at slow_cold then ran to its end: sample 3 gave gain_cal 101.80 V/V,
+   vos_uv 0.04 uV and ocm_mv -1.01 mV, and samples 1 and 2 gave the same
+   figures as without the change.
