@@ -58,10 +58,12 @@ The blocks are connected as shown below.
 
 The circuits of this design were last changed in commit be64e51. A whole
 .ci/run on a clean clone of commit e6cfb93 was started on them; at the time
-of writing it had finished the chain and startup benches at the three
-corners and the offset bench at typical, and its offset sample 3 at
-slow_cold had failed at its operating point, which commit ab30170 mends in
-the bench (doc/failures.rst, section 9). No complete CI run of this design
+of writing it had finished the drawn core's configuration (SIGNOFF PASS),
+the chain, startup, loops and noise benches at the three corners, the logic
+and flow benches, the offset bench (its sample 3 at slow_cold failed at its
+operating point, which commit ab30170 mends in the bench; doc/failures.rst,
+section 9) and part of the demod bench; the model, linearity, outbuf,
+bandpass, chop_in and current benches and the faults were still to run. No complete CI run of this design
 was seen here. The figures below name their run: "CI" is that run of commit
 e6cfb93, "sim" a `signoff sim` of one bench at one corner on the same
 circuits (commits be64e51 to e6cfb93, which change no circuit), and
@@ -86,36 +88,39 @@ samples unless named.
 | q_settle_lsb (LSB)              | ≤ 0.15 (own)     | 0.020            | 0.055            | 0.085            | CI, chain       |
 | q_dump_lsb (LSB)                | ≤ 0.05 (own)     | 0.006            | 0.013            | 0.005            | CI, chain       |
 | settle_us (us)                  | ≤ 20             | 4.42             | 1.13             | 3.30             | CI, startup     |
-| vos_uv (uV)                     | -30 to 30        | -0.28 to 1.10    | -1.99 to 1.85 (18) |                | CI; record      |
-| gain_cal (V/V)                  | 90 to 110 (own)  | 103.26 to 103.87 | 100.70 to 102.36 (18) |             | CI; record      |
-| ocm_mv (mV)                     | ±20 (own)        | -2.58 to 1.28    | -4.68 to 0.76 (18) |                | CI; record      |
+| vos_uv (uV)                     | -30 to 30        | -0.28 to 1.10    | -0.51 to 1.85 (4) | -0.14 to 1.61 (4) | CI, offset    |
+| gain_cal (V/V)                  | 90 to 110 (own)  | 103.26 to 103.87 | 101.61 to 102.36 (4) | 102.37 to 102.70 (4) | CI, offset |
+| ocm_mv (mV)                     | ±20 (own)        | -2.58 to 1.28    | -4.16 to 0.35 (4) | 0.90 to 2.61 (4) | CI, offset     |
 | inl_pct (%)                     | ≤ 0.1 (own)      |                  | 0.0034           |                  | sim, linearity  |
 | recovery_us (us)                | ≤ 100 (own)      |                  | 131 (pending)    |                  | sim, linearity  |
-| vos_out_mv (mV)                 | ±0.5 (own)       | -0.127 to 0.170  |                  |                  | sim, demod      |
-| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.038 to 0.050  |                  |                  | sim, demod      |
+| vos_out_mv (mV)                 | ±0.5 (own)       | -0.127 to 0.170  | -0.194 to 0.246 (2) |               | CI, demod       |
+| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.038 to 0.050  | -0.016 to 0.056 (2) |               | CI, demod       |
 | gain_path, sigma/mean (%)       |                  | 0.18             |                  |                  | sim, demod      |
 | gain_change_10meg_pct (%)       | ±0.5 (own)       | -0.00001         | -0.00004         | -0.00002         | sim, outbuf     |
 | gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.204            | 0.281            | 0.188            | sim, outbuf     |
 | settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0119           | 0.0124           | 0.0207           | sim, outbuf     |
 | ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.075            | 0.055            | 0.116            | sim, outbuf     |
-| pm_gain_dm_deg (deg)            | ≥ 50             | 60.0             | 56.4             | 64.0             | sim, loops      |
-| pm_gain_cm_deg (deg)            | ≥ 50             | 60.3             | 62.1             | 59.3             | sim, loops      |
-| pm_filter_deg (deg)             | ≥ 50             | 62.1             | 61.4             | 64.8             | sim, loops      |
-| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 73.4             | 79.6             | 69.1             | sim, loops      |
-| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 66.2             | 68.1             | 62.8             | sim, loops      |
-| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.6             | 85.1             | 86.3             | sim, loops      |
-| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 92.9             | 93.7             | 92.2             | sim, loops      |
-| t0_gain_dm                      | ≥ 14 (own)       | 19.2             | 23.6             | 15.5             | sim, loops      |
+| pm_gain_dm_deg (deg)            | ≥ 50             | 60.0             | 56.4             | 64.0             | CI, loops       |
+| pm_gain_cm_deg (deg)            | ≥ 50             | 60.3             | 62.1             | 59.3             | CI, loops       |
+| pm_filter_deg (deg)             | ≥ 50             | 62.1             | 61.4             | 64.8             | CI, loops       |
+| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 73.4             | 79.6             | 69.1             | CI, loops       |
+| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 66.2             | 68.1             | 62.8             | CI, loops       |
+| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.6             | 85.1             | 86.3             | CI, loops       |
+| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 92.9             | 93.7             | 92.2             | CI, loops       |
+| t0_gain_dm                      | ≥ 14 (own)       | 19.2             | 23.6             | 15.5             | CI, loops       |
 | bp_q                            | 4.5 to 5.5 (own) | 5.02             | 5.02             | 4.98             | CI, chain       |
 | gain_error_pct (%)              | -2 to 2          | 0.21             |                  |                  | sim, model      |
 
-The noise bench, run on commit b04b272 (the band-pass change, with the
-mirror demodulator, which node 1 sees only as gate load), gave en_250k_nv of
-34.40, 31.45 and 36.07 nV/rtHz against 40, about 3 nV/rtHz above the design
-before the change. The linearity bench at typical, on commit 7595a86 (the
+The noise bench gave en_250k_nv of 34.40, 31.45 and 36.07 nV/rtHz against
+40 (CI), about 3 nV/rtHz above the design before the band-pass change. The
+logic bench passed its 75 cases with no unknown output, and the flow routed
+with no violation and setup and hold slacks of 20.02 and 0.669 ns (slow) and
+19.99 and 0.166 ns (fast), all in the same CI run. Figures in parentheses
+count the samples that had finished; offset sample 3 at slow_cold had
+failed. The linearity bench at typical, on commit 7595a86 (the
 band-pass change with the mirror demodulator), gave inl_pct 0.011 % and
-recovery_us 101 us. The drawn core's rows, the logic and the flow are
-unchanged by this design and were met in the earlier CI runs; the planted
+recovery_us 101 us. The drawn core's configuration ended SIGNOFF PASS in
+the same CI run (core_pm_dm 53.7 and core_pm_cm 62.4 degrees at worst); the planted
 faults of the band-pass damping and the output stage's R2 were retyped for
 the new lengths (tests/faults) and not run here.
 
