@@ -447,21 +447,22 @@ every whole-circuit bench (typical, slow_cold, fast_hot):
   time of the run is in the README, section 5.
 
 The cases of the review in use were run in part of the whole `signoff run`
-that .ci/run made on a clean clone of commit e6cfb93 (chain and startup at
-the three corners, offset at typical; the run was not seen to its end), in
+that .ci/run made on a clean clone of commit e6cfb93 (chain, startup,
+loops, noise and offset at the three corners, offset sample 3 at slow_cold
+failing at its operating point; the run was not seen to its end), in
 `signoff sim` runs of single benches on the same circuits, and in the
 records of doc/records.rst, section 10:
 
-- U3: gain_cal 103.26 to 103.87 V/V over the five samples at typical (CI),
-  and 100.70 to 102.36 V/V over 18 samples at slow_cold with a sigma of
+- U3: gain_cal 103.26 to 103.87, 101.61 to 102.36 and 102.37 to 102.70 V/V
+  over the samples that ran (CI), and 100.70 to 102.36 V/V over 18 samples at slow_cold with a sigma of
   0.44 V/V (record), against 101.0 and 3.06 V/V before. Met where run. The
   demod bench's gain_path had a sigma of 0.18 % of its mean over five
   samples at typical (sim).
 - U5: inl_pct 0.0034 % at slow_cold (sim), against 0.282 % before the
   band-pass change. Met where run.
-- OV1: ocm_mv -2.58 to 1.28 mV at typical (CI) and -4.68 to 0.76 mV over
+- OV1: ocm_mv -2.58 to 1.28, -4.16 to 0.35 and 0.90 to 2.61 mV (CI) and -4.68 to 0.76 mV over
   18 samples at slow_cold (record), against ±20 mV. Met where run.
-  pm_outbuf_cm 66.2, 68.1 and 62.8 degrees (sim). The overload recovery is
+  pm_outbuf_cm 66.2, 68.1 and 62.8 degrees (CI). The overload recovery is
   131 us at slow_cold (sim) and misses 100 us; it stands on the pending
   list.
 - OV2: the curves drawn from run folders are to be redrawn from the CI run;
