@@ -62,8 +62,9 @@ of writing it had finished the drawn core's configuration (SIGNOFF PASS),
 the chain, startup, loops and noise benches at the three corners, the logic
 and flow benches, the offset bench (its sample 3 at slow_cold failed at its
 operating point, which commit ab30170 mends in the bench; doc/failures.rst,
-section 9) and part of the demod bench; the model, linearity, outbuf,
-bandpass, chop_in and current benches and the faults were still to run. No complete CI run of this design
+section 9), the model bench and part of the demod bench; the linearity,
+outbuf, bandpass, chop_in and current benches and the faults were still to
+run. No complete CI run of this design
 was seen here. The figures below name their run: "CI" is that run of commit
 e6cfb93, "sim" a `signoff sim` of one bench at one corner on the same
 circuits (commits be64e51 to e6cfb93, which change no circuit), and
@@ -109,7 +110,7 @@ samples unless named.
 | pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 92.9             | 93.7             | 92.2             | CI, loops       |
 | t0_gain_dm                      | ≥ 14 (own)       | 19.2             | 23.6             | 15.5             | CI, loops       |
 | bp_q                            | 4.5 to 5.5 (own) | 5.02             | 5.02             | 4.98             | CI, chain       |
-| gain_error_pct (%)              | -2 to 2          | 0.21             |                  |                  | sim, model      |
+| gain_error_pct (%)              | -2 to 2          | 0.21             | -0.05            | 0.03             | CI, model       |
 
 The noise bench gave en_250k_nv of 34.40, 31.45 and 36.07 nV/rtHz against
 40 (CI), about 3 nV/rtHz above the design before the band-pass change. The
