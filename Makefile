@@ -26,7 +26,7 @@ HOSTPY  ?= python3
 # python3 of signoff's bench commands and post scripts the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep overload temperature mismatch path_gain precal outbuf_cm records plots flow logic $(BENCHES)
+.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep overload temperature mismatch path_gain precal outbuf_cm output_filter records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -124,6 +124,12 @@ qstep: rtl layout $(PYENV)
 # recovery from a fourfold overload after calibration
 overload: rtl layout $(PYENV)
 	signoff sim crossings/crossings.toml overload --corner $(CORNER) | tee build/overload.log
+
+# linear model of the output filter: poles, loss at 5 kHz, 500 kHz
+# attenuation and recovery after the linearity bench's overload
+output_filter: $(PYENV)
+	mkdir -p build
+	python3 records/output_filter.py | tee build/output_filter.log
 
 # calibration at one temperature, gain and offset 10 C away
 # (make temperature REUSE=--reuse reads the calibrations of an earlier run)

@@ -21,21 +21,39 @@ XRCP2 vcp1 vcp2 VSS sky130_fd_pr__res_high_po w=0.35 l=540                      
 * ----------------------------------------------------------------------------
 * Filter network
 * ----------------------------------------------------------------------------
-* Multiple-feedback low-pass, Butterworth at 20 kHz. R2 sets the
-* transimpedance, 1.58 Mohm a side, against the demodulator's 0.35 Mohm
-* output resistors; node 1 swings ±0.11 V a side at full scale. R3 is twice
-* R2, which lets C1 and C2 shrink by about a quarter for the same poles.
-XR2P  INP  FBN  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ gain
-XR2N  INN  FBP  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR2P
-XR3PA INP  r3p  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ two bodies of R2's geometry
-XR3PB r3p  XP   VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
-XR3NA INN  r3n  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
-XR3NB r3n  XN   VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR3PA
-XC2P  XP   FBN  sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3                                                   $ 2.4 pF
-XC2N  XN   FBP  sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3                                                   $ as XC2P
-XC1   INP  INN  sky130_fd_pr__cap_mim_m3_1 w=34 l=34                                                       $ 2.4 pF floating, 5.3 pF a side with XCGP/XCGN
+* Third order: the demodulator's current charges C4 and flows through R4
+* into a multiple-feedback pair, so the pole of R4 with C4 comes ahead of the
+* pair. R2 alone sets the transimpedance, 1.58 Mohm a side, against the
+* demodulator's 0.35 Mohm output resistors; R4 and R3 carry no DC in the
+* gain. At typical the pair sits at 30 kHz with Q 0.66 and the real pole at
+* 149 kHz, -3 dB near 27 kHz. In a linear model with the band-pass envelope
+* ahead (make output_filter), the output comes back within 0.1 % 63 to
+* 67 us after an overload, against 100 to 118 us for the former 20 kHz
+* Butterworth pair, whose 0.19 % undershoot held it outside 0.1 %; the
+* three poles also take 1.6 times more off the 500 kHz ripple than that
+* pair.
+* R3 is small, so the pair's input node moves by only C2*R3 times the
+* output's slope, 0.06 V differential after an overload in the linear
+* model, and R4 is small, so the demodulator's outputs step by 0.36 V
+* differential at most there. C2 is larger than the pair alone needs: with
+* 2.4 pF and 0.1 Mohm (C2*R3 of 0.24 us) the gain to the sampler moved by
+* 0.49 % at slow_cold, with 3.6 pF and 0.15 Mohm by 0.32 % (outbuf bench).
+* On transistors at slow_cold the output dips 0.2 % below its final value
+* 60 to 90 us after an overload, which the linear model does not show. The
+* nulling integrator's trim, about 25 mV off while the output is clipped,
+* returns over the 40 us before it.
+XR4P  INP  mp   VSS sky130_fd_pr__res_high_po w=0.35 l=302                                                 $ 0.30 Mohm, the real pole with XC4
+XR4N  INN  mn   VSS sky130_fd_pr__res_high_po w=0.35 l=302                                                 $ as XR4P
+XC4   INP  INN  sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5                                                   $ 4.75 pF floating, 10 pF a side with XCGP/XCGN
+XR2P  mp   FBN  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ gain
+XR2N  mn   FBP  VSS sky130_fd_pr__res_high_po w=0.35 l=1592                                                $ as XR2P
+XR3P  mp   XP   VSS sky130_fd_pr__res_high_po w=0.35 l=151                                                 $ 0.15 Mohm, Q of the pair with XC1 and XC2
+XR3N  mn   XN   VSS sky130_fd_pr__res_high_po w=0.35 l=151                                                 $ as XR3P
+XC2P  XP   FBN  sky130_fd_pr__cap_mim_m3_1 w=42.2 l=42.2                                                   $ 3.6 pF, also the feedback that settles the sampler's kick
+XC2N  XN   FBP  sky130_fd_pr__cap_mim_m3_1 w=42.2 l=42.2                                                   $ as XC2P
+XC1   mp   mn   sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6                                                   $ 6 pF floating, 12 pF a side
 
-* These grounded caps hold the demodulator's common-mode loop; XC1 is
+* These grounded caps hold the demodulator's common-mode loop; XC4 is
 * trimmed for them.
 XCGP  INP  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                       $ 0.5 pF
 XCGN  INN  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                       $ as XCGP
