@@ -292,3 +292,23 @@ notes 7 to 10 from the benches that read the converter's samples.
    at slow_cold then ran to its end: sample 3 gave gain_cal 101.80 V/V,
    vos_uv 0.04 uV and ocm_mv -1.01 mV, and samples 1 and 2 gave the same
    figures as without the change.
+10. The overload recovery read 120, 131 and 98 us at typical, slow_cold and
+    fast_hot (linearity bench, CI run of commit e6cfb93) against 100 us. A
+    copy of the linearity deck cut to the overload alone, with the output
+    stage's nodes saved, ran at slow_cold. The output first ramped for
+    about 50 us, since the filter's input node moves by C2*R3 times the
+    output's slope (C2*R3 was 7.6 us), the demodulator's outputs swung
+    0.42 V apart and clipped; then the 20 kHz Butterworth pair, slower by
+    about a fifth at slow_cold, undershot by 0.23 % and held the output
+    outside 0.1 % until 133 us. A faster pair of second order would have
+    raised the ripple that the same filter must take off. The filter is now
+    of third order: the demodulator's current charges C4 and flows through
+    R4 into a multiple-feedback pair with a small R3, so the input nodes
+    hardly move, and the pair's Q is 0.66, so it does not undershoot by
+    0.1 %. A first try with R3 of 0.1 Mohm and C2 of 2.4 pF came back in
+    81 us at slow_cold, but the gain to the sampler moved by 0.49 % against
+    0.5 % (outbuf bench). With C2 3.6 pF and R3 0.15 Mohm it moved by
+    0.32 %, and the recovery read 85 us at slow_cold and 64 us at fast_hot
+    in the cut deck. What is left after about 60 us is a 0.2 % dip that the
+    linear model of the filter does not show, while the nulling integrator
+    returns from about 25 mV of trim that it reaches during the overload.
