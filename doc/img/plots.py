@@ -9,6 +9,7 @@
 import csv
 import glob
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -26,6 +27,14 @@ import mismatch_summary  # noqa: E402
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 STYLE = {"typical": "-", "slow_cold": "--", "fast_hot": ":"}
 SIZE = (5.0, 3.2)
+
+
+def run_name(spec):
+    """The signoff run of a spec folder, named by its clone's commit."""
+    result = subprocess.run(["git", "-C", spec, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"{spec} is not inside a clone: {result.stderr.strip()}")
+    return f"signoff run of {result.stdout.strip()}"
 
 
 def rows(path):
@@ -137,7 +146,7 @@ def calibration(spec):
     bottom.set_xlabel("time (us)")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
-    save(figure, "calibration.png", "chain bench, typical, extracted core, signoff run")
+    save(figure, "calibration.png", f"chain bench, typical, extracted core, {run_name(spec)}")
 
 
 def offsets(spec, mismatch):
@@ -157,7 +166,7 @@ def offsets(spec, mismatch):
     axis.set_ylim(-35, 35)
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3)
-    save(figure, "offset.png", "offset bench, extracted core, signoff run and make mismatch")
+    save(figure, "offset.png", f"offset bench, extracted core, {run_name(spec)} and make mismatch")
 
 
 def sample_values(folder, corner, name):
@@ -186,13 +195,13 @@ def spread(spec, mismatch, name, label, limits, image, source):
 
 
 def linearity(spec):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.2))
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5.0, 6.0))
     for corner in CORNERS:
         data = measure.read_wrdata(os.path.join(spec, "linearity", corner, "linearity.dat"))
         time = measure.column(data, "time")
         held = measure.column(data, "v(sp)") - measure.column(data, "v(sn)")
         times, samples = measure.sampled(time, held, measure.column(data, "v(sample)"), data["v(sample)"].max() / 2)
-        bottom.plot(times * 1e6, samples, STYLE[corner], linewidth=0.8, label=corner)
+        middle.plot(times * 1e6, samples, STYLE[corner], linewidth=0.8, label=corner)
         levels = [1e3 * level for level in staircase.LEVELS]
         ends = [staircase.FIRST_STEP + k * staircase.DWELL for k in range(len(levels))]
         readings = [measure.sampled_mean(times, samples, *staircase.window(end), staircase.CHOP_PERIOD)
@@ -201,16 +210,30 @@ def linearity(spec):
         span = readings[-1] - readings[0]
         top.plot(levels, [100 * (r - l) / span for r, l in zip(readings, line)], STYLE[corner], marker="o",
                  markersize=3, label=corner)
+        # the recovery as the bench reads it: running chop-period means against the +5 mV reading
+        burst = times >= staircase.window(ends[-1])[0]
+        stamps, means = measure.running_period_means(times[burst], samples[burst], staircase.CHOP_PERIOD)
+        after = np.asarray(stamps) >= staircase.RETURN
+        bottom.plot((np.asarray(stamps)[after] - staircase.RETURN) * 1e6,
+                    100 * (np.asarray(means)[after] - readings[-1]) / readings[-1], STYLE[corner], linewidth=0.8,
+                    label=corner)
     top.set_xlabel("bridge (mV)")
     top.set_ylabel("departure (% of span)")
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("sampled output (V)")
-    bottom.set_xlim(1e6 * (staircase.RETURN - 120e-6), 1e6 * time[-1])
+    middle.set_xlabel("time (us)")
+    middle.set_ylabel("sampled output (V)")
+    middle.set_xlim(1e6 * (staircase.RETURN - 120e-6), 1e6 * time[-1])
+    middle.legend(fontsize=7)
+    middle.grid(alpha=0.3)
+    for share in (-100 * staircase.RECOVERY_SHARE, 100 * staircase.RECOVERY_SHARE):
+        bottom.axhline(share, color="0.5", linewidth=0.8)
+    bottom.set_ylim(-0.5, 0.5)
+    bottom.set_xlabel("time after the return to +5 mV (us)")
+    bottom.set_ylabel("error (% of +5 mV)")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    save(figure, "linearity.png", "linearity bench, extracted core, signoff run")
+    save(figure, "linearity.png", f"linearity bench, extracted core, {run_name(spec)}")
 
 
 def main():
@@ -230,10 +253,9 @@ def main():
             residual(records)
         calibration(spec)
         offsets(spec, mismatch)
-        spread(spec, mismatch, "gain_cal", "calibrated gain (V/V)", [90, 110], "gain_spread.png",
-               "offset bench, extracted core, signoff run and make mismatch")
-        spread(spec, mismatch, "ocm_mv", "output common mode less VDD/2 (mV)", [-20, 20], "common_mode.png",
-               "offset bench, extracted core, signoff run and make mismatch")
+        source = f"offset bench, extracted core, {run_name(spec)} and make mismatch"
+        spread(spec, mismatch, "gain_cal", "calibrated gain (V/V)", [90, 110], "gain_spread.png", source)
+        spread(spec, mismatch, "ocm_mv", "output common mode less VDD/2 (mV)", [-20, 20], "common_mode.png", source)
         linearity(spec)
     except (OSError, KeyError, measure.MeasureError) as error:
         raise SystemExit(f"plots: {error}")
