@@ -14,8 +14,8 @@ offset of a few microvolts. The input is chopped at 250 kHz, gained by ten in
 a fully differential folded-cascode stage, and filtered by a gm-C band-pass
 of Q 5 centred on the chop frequency before a current-mode demodulator
 returns it to baseband. An output stage converts the demodulated current to
-a low-impedance voltage through a second-order 20 kHz Butterworth low-pass,
-so the outputs drive a sampling converter. Because the band-pass passes only the fundamental of
+a low-impedance voltage through a third-order low-pass of 27 kHz, so the
+outputs drive a sampling converter. Because the band-pass passes only the fundamental of
 the modulated signal, the switch spikes leave a residual of (2τ/T)²·Vs
 instead of the (2τ/T)·Vs of a wide-band chopper ("Chopper Stabilization
 Techniques. Part I: Chopper Amplifier Topologies Overview", section
@@ -44,7 +44,7 @@ The blocks are connected as shown below.
 
    CALP/CALN (5 mV)
         |
-   INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 20 kHz]--> OUTP/OUTN
+   INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 27 kHz]--> OUTP/OUTN
    INN -+     ^ PH, CAL                     node 1            +-[demod_q, integrate]--[comparator]--> CMP
               |                                                    ^ PQ, DUMP          ^ STROBE
    CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DUMP DONE --[drivers]
@@ -113,13 +113,10 @@ of its samples for offsets. The view says what was simulated: extracted core
 means the whole circuit on transistors with the modulator and the gain stage
 as extracted from their layout and the other blocks as schematics with
 junction areas and estimated wire loads. Rows whose run is CI come from
-the `signoff run` that .ci/run made on a clean clone of commit e6cfb93 where
-that run had finished (chain and startup at three corners, offset at
-typical), and otherwise from the complete CI run of commit 320e5cd, before
-this design's changes to the band-pass, demodulator and output stage. Runs
-marked sim are `signoff sim` runs of one bench on the circuits of commit
-be64e51, the present design. Make targets are records outside CI
-(doc/records.rst), on the commits named there.
+the `signoff run` that .ci/run made on a clean clone of commit 1ae2e8b
+(circuits of commit e690858), in which both configurations ended SIGNOFF
+PASS. Make targets are records outside CI (doc/records.rst), on the commits
+named there.
 
 .. list-table::
    :header-rows: 1
@@ -135,41 +132,41 @@ be64e51, the present design. Make targets are records outside CI
      - Run
    * - Gain, DC
      - after calibration
-     - 102.16
-     - 103.22
-     - 103.22
+     - 101.97
+     - 103.27
+     - 103.27
      - V/V
      - extracted core
      - CI, chain
    * - Gain at 5 kHz
      - after calibration
-     - 99.40
-     - 101.13
-     - 101.13
+     - 99.55
+     - 101.04
+     - 101.04
      - V/V
      - extracted core
      - CI, chain
    * - Full-scale error
      - ±5 mV, share of 0.5 V
-     - 2.18
-     - 3.22
-     - 3.22
+     - 1.97
+     - 3.27
+     - 3.27
      - %
      - extracted core
      - CI, chain
    * - Input offset
      - after calibration, 15 samples
-     - -0.67
-     - 0.74
-     - 4.26
+     - -0.96
+     - -0.24
+     - 1.28
      - uV
      - extracted core
      - CI, offset
    * - Input offset
      - after calibration, 20 samples at slow_cold
-     - -1.48
+     - -2.01
      -
-     - 2.55
+     - 2.28
      - uV
      - extracted core
      - make mismatch
@@ -190,37 +187,37 @@ be64e51, the present design. Make targets are records outside CI
      - extracted core
      - make precal
    * - Calibrated gain
-     - 5 samples at typical, 18 at slow_cold
-     - 100.70
+     - 15 samples, and 20 at slow_cold
+     - 100.86
+     - 103.36
      - 103.57
-     - 103.87
      - V/V
      - extracted core
-     - CI, offset (typical); make mismatch
+     - CI, offset; make mismatch
    * - Output common mode
-     - full scale, less VDD/2, 5 samples at typical, 18 at slow_cold
-     - -4.68
-     - -0.25
-     - 1.28
+     - full scale, less VDD/2, 15 samples, and 20 at slow_cold
+     - -3.61
+     - 0.29
+     - 5.37
      - mV
      - extracted core
-     - CI, offset (typical); make mismatch
+     - CI, offset; make mismatch
    * - End-point nonlinearity
      - -5 to +5 mV, share of the span
-     - 0.0034
-     - 0.011
-     - 0.011
+     - 0.0018
+     - 0.0043
+     - 0.0075
      - %
      - extracted core
-     - sim, linearity (slow_cold; typical on commit 7595a86)
+     - CI, linearity
    * - Overload recovery
      - -20 mV to +5 mV, to 0.1 % of the settled output
-     -
-     -
-     - 131
+     - 64
+     - 76
+     - 94
      - us
      - extracted core
-     - sim, linearity (slow_cold)
+     - CI, linearity
    * - Calibration time
      - from RST_N release
      - 162.5
@@ -244,12 +241,12 @@ be64e51, the present design. Make targets are records outside CI
      - 36.07
      - nV/rtHz
      - extracted core
-     - sim, noise (commit b04b272)
+     - CI, noise
    * - Chopped input noise density
-     - 10 Hz to 5 kHz
-     - 31.7
-     - 34.7
-     - 36.4
+     - at 1 kHz
+     - 35.0
+     - 38.3
+     - 40.1
      - nV/rtHz
      - model
      - make records
@@ -263,25 +260,25 @@ be64e51, the present design. Make targets are records outside CI
      - CI, chain
    * - Phase margin, gain stage DM loop
      -
-     - 56.5
-     - 60.1
+     - 56.4
+     - 60.0
      - 64.0
      - deg
      - extracted core
      - CI, loops
    * - Phase margin, gain stage CM loop
      -
-     - 59.4
-     - 60.4
-     - 62.3
+     - 59.3
+     - 60.3
+     - 62.1
      - deg
      - extracted core
      - CI, loops
    * - Phase margin, filter loops
      - worst of band-pass and demodulators
-     - 52.3
-     - 52.3
-     - 62.2
+     - 61.4
+     - 62.1
+     - 64.8
      - deg
      - extracted core
      - CI, loops
@@ -296,8 +293,8 @@ be64e51, the present design. Make targets are records outside CI
    * - Start-up settling
      - from VDD at 90 %
      - 1.13
-     - 4.42
-     - 4.42
+     - 4.79
+     - 4.79
      - us
      - extracted core
      - CI, startup
@@ -311,17 +308,17 @@ be64e51, the present design. Make targets are records outside CI
      - CI, chop_in
    * - Band-pass Q
      - code 16
-     - 4.94
-     - 5.01
-     - 5.05
+     - 4.97
+     - 5.00
+     - 5.00
      -
      - schematic
      - CI, bandpass
    * - Band-pass centre, code 0
      -
      - 284.5
-     - 353.9
-     - 450.7
+     - 354.0
+     - 450.9
      - kHz
      - schematic
      - CI, bandpass
@@ -329,118 +326,118 @@ be64e51, the present design. Make targets are records outside CI
      -
      - 136.8
      - 170.4
-     - 217.3
+     - 217.4
      - kHz
      - schematic
      - CI, bandpass
    * - In-phase path output offset
      - demodulator and output stage, no input, 15 samples
-     - -0.310
+     - -0.184
      -
-     - 0.002
+     - 0.305
      - mV
      - schematic
      - CI, demod
    * - Gain change, 10 Mohm load
      - against 1 pF, across the outputs
-     - -0.00003
-     - -0.00001
-     - -0.00001
+     - -0.000002
+     - 0.000001
+     - 0.000009
      - %
      - schematic
      - CI, outbuf
    * - Gain change, converter load
      - 1 pF a side sampled at 1 MHz, against 1 pF
-     - 0.188
-     - 0.204
-     - 0.281
+     - 0.261
+     - 0.277
+     - 0.319
      - %
      - schematic
-     - sim, outbuf
+     - CI, outbuf
    * - Sampler settling error
      - end of the 500 ns phase, share of the output
-     - 0.0119
-     - 0.0119
-     - 0.0207
+     - 0.0131
+     - 0.0131
+     - 0.0190
      - %
      - schematic
-     - sim, outbuf
+     - CI, outbuf
    * - Output ripple, rms
      - full scale, 1 pF, share of the output
-     - 0.055
-     - 0.075
-     - 0.116
+     - 0.025
+     - 0.043
+     - 0.080
      - %
      - schematic
-     - sim, outbuf
+     - CI, outbuf
    * - Spread of the converter's samples
      - p-p within a chop period, ±5 mV, share of the mean
-     - 0.063
-     - 0.078
-     - 0.263
+     - 0.081
+     - 0.129
+     - 0.223
      - %
      - extracted core
      - CI, chain
    * - Output stage offset
      - inputs open, 15 samples
-     - -0.042
+     - -0.034
      -
-     - 0.005
+     - 0.036
      - mV
      - schematic
      - CI, demod
    * - Phase margin, output stage DM loop
      - sampler as load
-     - 69.1
-     - 73.4
-     - 79.6
+     - 77.2
+     - 80.2
+     - 85.1
      - deg
      - schematic
-     - sim, loops
+     - CI, loops
    * - Phase margin, output stage CM loop
      - sampler as load
-     - 62.8
-     - 66.2
+     - 63.2
+     - 66.4
      - 68.1
      - deg
      - schematic
-     - sim, loops
+     - CI, loops
    * - Phase margin, offset-nulling loop
-     - 
-     - 85.2
-     - 85.7
-     - 86.3
+     -
+     - 84.9
+     - 85.5
+     - 86.2
      - deg
      - schematic
      - CI, loops
    * - Phase margin, demodulator CM loop
      - through the output stage
-     - 92.2
-     - 92.9
-     - 93.7
+     - 100.6
+     - 101.1
+     - 102.3
      - deg
      - schematic
-     - sim, loops
+     - CI, loops
    * - Model gain
      - at the model's code
-     - 102.48
-     - 104.31
-     - 104.31
+     - 102.10
+     - 103.45
+     - 103.45
      - V/V
      - model
      - CI, model
    * - Model gain less transistor gain
      - share of the transistor gain
-     - 0.49
-     - 0.81
-     - 1.22
+     - 0.09
+     - 0.18
+     - 0.18
      - %
      - model, extracted core
      - CI, model
    * - Spike residual
-     - worst of 5 samples at typical; 0.10 uV for a wide-band chopper
+     - worst of 5 samples at typical; 0.068 uV for a wide-band chopper
      -
-     - 2.4e-5
+     - 1.0e-5
      -
      - uV
      - model
@@ -476,7 +473,7 @@ transient. The band-pass, demodulators, output stage, comparator, bias and
 drivers have no layout, so no figure includes their extracted parasitics.
 The crossings, the centre-frequency extremes and the temperature record were
 run on earlier commits, before the output stage (doc/records.rst), and were
-not repeated on commit 320e5cd. The output stage's rows come from the outbuf
+not repeated on this design. The output stage's rows come from the outbuf
 bench (the in-phase path from a node-1 source at full scale under its three
 loads) and from the demod bench (its own offset with its inputs open).
 
@@ -484,11 +481,9 @@ loads) and from the demod bench (its own offset with its inputs open).
 ============================
 
 The curves below are drawn by doc/img/plots.py (`make plots`) from the
-records of `make records` and `make mismatch` and from the run folders of the
-CI run of commit bd065ff, before the output stage and before this design's
-changes to the band-pass, demodulator and output stage, with 1 pF on each
-output. They were not redrawn for this design. The source of each is
-printed in its lower corner.
+records of `make records` and `make mismatch` on commit 1ae2e8b, and from the
+run folders of the CI run of section 4. The source of each is printed in its
+lower corner.
 
 Figure 1 gives the calibrated gain against input frequency at the code that
 the model finds nearest zero phase at each corner. It is the model on block
@@ -529,16 +524,28 @@ moves and the code is held.
 Figure 7 gives the residual offset of the spikes against the switch time
 constant for a wide-band and a band-pass base amplifier (equations 14 and 15
 of the reference of section 1), with the worst differential spike of the
-spike bench (0.43 mV). That bench measured a time constant of 0.28 to
-0.78 ns.
+spike bench (0.44 mV). That bench measured a time constant of 0.02 to
+0.60 ns over its five samples, 0.30 ns on average.
 
 .. image:: img/residual.png
 
-The plot script also draws the calibrated gain and the output common mode
-of every mismatch sample and the linearity bench's staircase and overload
-(gain_spread.png, common_mode.png and linearity.png) from a CI run's
-folders. No complete CI run of this design existed when this datasheet was
-written, so those curves are not yet drawn.
+Figure 8 gives the calibrated gain of every mismatch sample: five at each
+corner from the CI run and 20 at slow_cold from `make mismatch`.
+
+.. image:: img/gain_spread.png
+
+Figure 9 gives the output common mode less VDD/2 at full scale for the same
+samples.
+
+.. image:: img/common_mode.png
+
+Figure 10 gives the linearity bench of the CI run at its three codes: the
+departure of each level's reading from the end-point line (top), the
+sampled output through the overload and the return to +5 mV (middle), and
+the running chop-period mean after the return against the +5 mV reading,
+with the ±0.1 % band of the recovery row (bottom).
+
+.. image:: img/linearity.png
 
 6 Operation
 ===========
@@ -602,8 +609,9 @@ common-mode loop at VCM. The stage is characterized with 1 pF a side, with
 converter: 1 pF a side sampled while CLK is high and reset to mid-rail while
 CLK is low. A converter should take its sample at the end of a clock half
 period, as that branch does, and should start once DONE is high. The
-output's chopping ripple is filtered to second order (20 kHz Butterworth),
-so an unsynchronized converter sees it as a small rms noise, and a converter
+output's chopping ripple is filtered to third order (a real pole at
+149 kHz ahead of a pair at 30 kHz with Q 0.66, -3 dB near 27 kHz at
+typical), so an unsynchronized converter sees it as a small rms noise, and a converter
 clocked from CLK sees it as a spread of its samples within each chop period.
 The output offset of the stage is nulled by a chopper-stabilized loop
 clocked by PH, so it adds tens of microvolts at the output, a fraction of a
@@ -613,9 +621,9 @@ stage's transimpedance R2 is of the same res_high_po width, so the gain is
 set by resistor ratios and no mirror enters it. The output common mode is
 held at VCM (VDD/2) by the output stage's common-mode loop, whose error
 amplifier integrates the difference, so a converter that resets to its own
-mid-rail takes only a few millivolts of common-mode step. Over the 18
-samples of the mismatch record at slow_cold it sat -4.7 to +0.8 mV from
-VDD/2 at full scale.
+mid-rail takes only a few millivolts of common-mode step. Over the 20
+samples of the mismatch record at slow_cold it sat -3.6 to +2.6 mV from
+VDD/2 at full scale, and over the CI run's 15 samples -2.1 to +5.4 mV.
 
 7.3 Supply, bias and reference
 ------------------------------
@@ -636,18 +644,20 @@ The common mode of the outputs follows VDD/2.
 Node 1 swings ±0.11 V a side at full scale, where the band-pass's
 transconductors are far from compression. The linearity bench steps the
 bridge through -5, -2.5, 0, +2.5 and +5 mV at the code nearest zero phase
-and reads the converter's samples; its end-point nonlinearity was 0.0034 %
-of the span at slow_cold (a `signoff sim` of the circuits of commit
-be64e51), and 0.011 % at typical on commit 7595a86, before the
-demodulator's change (Figure 10 is drawn from the CI run once it has all
-three corners). A bridge that goes beyond
-full scale saturates the path: node 1 clips near twice full scale and the
-sampled output near -1.36 V differential at slow_cold. After four times full
-scale the output is back within 0.1 % of its settled value 131 us after the
-bridge returns at slow_cold, in the same run. The 20 kHz
-output filter sets that time, because it settles linearly from the clipped
-output, and its poles sit lowest at slow_cold, where the recovery misses the
-project's 100 us.
+and reads the converter's samples; its end-point nonlinearity was 0.0043,
+0.0075 and 0.0018 % of the span at typical, slow_cold and fast_hot in the
+CI run of section 4 (Figure 10). A bridge that goes beyond full scale
+saturates the path: node 1 clips near twice full scale and the sampled
+output near -1.58, -1.30 and -1.64 V differential. After four times full
+scale, held 100 us, the output is back within 0.1 % of its settled value
+76, 94 and 64 us after the bridge returns (Figure 10, bottom). The
+output filter's pair has a Q of 0.66, so it hardly overshoots, and its
+input node barely moves, so the demodulator's outputs stay in their range
+while the output swings back. What sets the time at typical and slow_cold
+is a dip of about 0.3 % below the +5 mV reading 60 to 75 us after the
+return, which the filter's linear model does not show; the output stage's
+nulling integrator comes back over the 40 us before it from the trim that
+it reaches while the output is clipped.
 
 8 Layout
 ========
@@ -689,12 +699,12 @@ bench of the CI run.
 9 Simulation cost
 =================
 
-The CI run of section 4 took 12,803 CPU s (3.56 CPU hours) and 30.1 minutes
+The CI run of section 4 took 17,164 CPU s (4.77 CPU hours) and 52.1 minutes
 of wall time on eight cores for the whole of .ci/run, so a two-core machine
-needs about 107 minutes. Each bench runs one ngspice thread. The table below
-gives the wall time of each run, read from its run folder in that CI run
-with the machine full, which is close to its CPU time. Mismatch benches give
-the range over their five samples.
+needs about 143 minutes. Each bench runs one ngspice thread. The table
+below gives the wall time of each run, read from its run folder in that CI
+run with the machine full, which is close to its CPU time. Mismatch benches
+give the range over their five samples.
 
 .. list-table::
    :header-rows: 1
@@ -705,51 +715,56 @@ the range over their five samples.
      - typical
      - slow_cold
      - fast_hot
+   * - linearity
+     - 924 us, after a bank sweep
+     - 1,310 s
+     - 1,295 s
+     - 1,345 s
    * - chain
      - 458.5 us and .ac
-     - 731 s
-     - 702 s
-     - 712 s
+     - 700 s
+     - 692 s
+     - 743 s
    * - offset
      - 344 us
-     - 478 to 498 s
-     - 502 to 522 s
-     - 516 to 540 s
+     - 497 to 554 s
+     - 497 to 524 s
+     - 499 to 544 s
    * - model
      - .ac and 184 us
-     - 367 s
-     - 385 s
-     - 345 s
+     - 337 s
+     - 361 s
+     - 355 s
    * - outbuf
      - 120 us, three copies
-     - 114 s
-     - 122 s
-     - 120 s
+     - 126 s
+     - 124 s
+     - 129 s
    * - model_blocks
      - .ac
-     - 82 s
-     - 77 s
-     - 65 s
+     - 78 s
+     - 101 s
+     - 79 s
+   * - demod
+     - 200 us, three copies
+     - 56 to 64 s
+     - 64 to 69 s
+     - 60 to 66 s
    * - startup
      - 40 us
-     - 46 s
+     - 51 s
      - 49 s
-     - 48 s
-   * - demod
-     - 200 us
-     - 39 to 45 s
-     - 37 to 47 s
-     - 39 to 47 s
+     - 53 s
    * - noise
      - .noise
-     - 35 s
-     - 40 s
-     - 30 s
+     - 36 s
+     - 42 s
+     - 39 s
    * - loops
      - .ac
+     - 30 s
+     - 32 s
      - 28 s
-     - 29 s
-     - 26 s
    * - bandpass, chop_in
      - .ac, .op
      - 3 s or less
@@ -757,14 +772,14 @@ the range over their five samples.
      - 3 s or less
    * - flow
      - stock flow, two threads
-     - 75 s
+     - 69 s
      -
      -
    * - logic
      - Icarus
-     - 6 s
+     - 5 s
      -
      -
 
-The three planted faults of this configuration took 143 s. The current
+The three planted faults of this configuration took 151 s. The current
 bench (`make current`) carries no row, so `signoff run` does not run it.

@@ -279,7 +279,10 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - A converter sees it as noise or as a phase-dependent gain.
      - A second-order Butterworth low-pass at 20 kHz in the output stage. At
        30 kHz a converter sampling in step with the chop could see up to
-       0.48 % p-p at its worst phase, at 20 kHz at most 0.21 %.
+       0.48 % p-p at its worst phase, at 20 kHz at most 0.21 %. It is now of
+       third order (a pair at 30 kHz with Q 0.66 behind a real pole at
+       149 kHz), which takes 1.6 times more off the 500 kHz ripple than
+       that pair, so that it recovers from an overload in time (OV1).
      - The rows outbuf_ripple (rms of the continuous output, 0.3 %, aim
        0.05 % as a stretch row) and ripple (spread of the chain's samples
        within a chop period, 0.3 %).
@@ -363,7 +366,11 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - A converter resetting to its own mid-rail takes a common-mode step
        each sample, and one side loses headroom at 1.62 V.
      - A common-mode error amplifier integrates the output common mode
-       against VCM onto the reference gate of that pair.
+       against VCM onto the reference gate of that pair. The output filter
+       is of third order with a pair of Q 0.66 and a small R3, so in its
+       linear model it does not undershoot by 0.1 % after an overload, and
+       its input node does not drive the demodulator's outputs out of their
+       range.
      - The project's row output_common_mode (±20 mV, offset bench, five
        samples at every CI corner); pm_outbuf_cm; `make outbuf_cm`. The
        overload recovery is the row overload_recovery (100 us, linearity
@@ -446,27 +453,30 @@ every whole-circuit bench (typical, slow_cold, fast_hot):
 - O5: pm_outbuf_null 85.7, 85.2 and 86.3 degrees at about 10 kHz. The CPU
   time of the run is in the README, section 5.
 
-The cases of the review in use were run in part of the whole `signoff run`
-that .ci/run made on a clean clone of commit e6cfb93 (chain, startup,
-loops, noise and offset at the three corners, offset sample 3 at slow_cold
-failing at its operating point; the run was not seen to its end), in
-`signoff sim` runs of single benches on the same circuits, and in the
-records of doc/records.rst, section 10:
+The cases of the review in use were run in the whole `signoff run` of both
+configurations that .ci/run made on a clean clone of commit 1ae2e8b
+(circuits of commit e690858), with an empty HOME; both ended SIGNOFF PASS.
+The records are those of doc/records.rst, section 10. Figures are typical,
+slow_cold and fast_hot:
 
-- U3: gain_cal 103.26 to 103.87, 101.61 to 102.36 and 102.37 to 102.70 V/V
-  over the samples that ran (CI), and 100.70 to 102.36 V/V over 18 samples at slow_cold with a sigma of
-  0.44 V/V (record), against 101.0 and 3.06 V/V before. Met where run. The
-  demod bench's gain_path had a sigma of 0.18 % of its mean over five
-  samples at typical (sim).
-- U5: inl_pct 0.0034 % at slow_cold (sim), against 0.282 % before the
-  band-pass change. Met where run.
-- OV1: ocm_mv -2.58 to 1.28, -4.16 to 0.35 and 0.90 to 2.61 mV (CI) and -4.68 to 0.76 mV over
-  18 samples at slow_cold (record), against ±20 mV. Met where run.
-  pm_outbuf_cm 66.2, 68.1 and 62.8 degrees (CI). The overload recovery is
-  131 us at slow_cold (sim) and misses 100 us; it stands on the pending
-  list.
-- OV2: the curves drawn from run folders are to be redrawn from the CI run;
-  the model's curves were not redrawn (datasheet, section 5).
+- U3: gain_cal 103.07 to 103.57, 101.70 to 102.51 and 102.07 to 102.52 V/V
+  over five samples a corner (CI), against 97.2 to 105.4 and 92.9 to
+  105.7 V/V at typical and slow_cold before. The demod bench's gain_path had
+  a sigma of 0.163, 0.155 and 0.188 % of its mean (CI), against the aim of
+  0.5 %. The 20-sample record at slow_cold is in doc/records.rst, section
+  10.1. Met.
+- U5: inl_pct 0.0043, 0.0075 and 0.0018 % against 0.1 % (CI), against
+  0.15 and 0.28 % at typical and slow_cold before the band-pass change.
+  Met, and the aim of 0.05 % as well.
+- OV1: ocm_mv -0.76 to 3.96, -2.15 to 2.59 and 0.42 to 5.37 mV against
+  ±20 mV (CI); pm_outbuf_cm 66.4, 68.1 and 63.2 degrees with the sampler
+  as load. The overload recovery read 76, 94 and 64 us against 100 us (CI),
+  against 120, 131 and 98 us with the former 20 kHz Butterworth filter in
+  the CI run of commit e6cfb93. Met.
+- OV2: every datasheet curve was redrawn from the records of `make records`
+  and `make mismatch` and the run folders of that CI run, each naming its
+  source (datasheet, section 5), and the gain spread, common mode and
+  linearity curves were added.
 
 3 Review of the integrate-and-dump quadrature reading
 =====================================================

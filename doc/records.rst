@@ -308,7 +308,7 @@ and its output is not kept.
 corners and at six temperatures with the code held, the frozen-path noise
 spectrum (records/noise_spectrum.sp) at the three corners and the spike bench
 (records/spike.sp) on five mismatch samples at typical, all on the benches of
-commit bd065ff, and applied the model (model/naichop_model.py) to them. Every
+commit 1ae2e8b, and applied the model (model/naichop_model.py) to them. Every
 figure in this section comes from the model on those block runs, except the
 spike heights, which the spike bench measured on the whole circuit. The
 curves drawn from these records are in the datasheet, section 5.
@@ -331,26 +331,26 @@ those that the chain bench calibrates to at the same corners.
      - Q
    * - typical
      - 12
-     - -1.59
-     - 104.30
-     - 100.37
+     - -1.45
+     - 103.45
+     - 101.02
      - 4.98
    * - slow_cold
      - 4
-     - -1.98
-     - 103.10
-     - 98.48
-     - 5.02
+     - -1.97
+     - 102.10
+     - 99.49
+     - 4.97
    * - fast_hot
      - 23
-     - 0.32
-     - 102.46
-     - 99.26
-     - 4.91
+     - 0.57
+     - 102.41
+     - 100.19
+     - 4.94
 
 At code 16, where the chopper runs before calibration, the model gives
-54.2 V/V at typical and 7.28 V/V at slow_cold. On transistors the precal
-bench gave 48.7 to 55.8 V/V and 6.55 to 7.66 V/V there over five mismatch
+54.0 V/V at typical and 7.37 V/V at slow_cold. On transistors the precal
+bench of commit bd065ff gave 48.7 to 55.8 V/V and 6.55 to 7.66 V/V there over five mismatch
 samples each (section 7).
 
 6.2 Gain against temperature after calibration
@@ -372,29 +372,29 @@ gain.
      - 60 C
      - 85 C
    * - typical, 27 C, code 12
-     - 93.0
-     - 99.2
-     - 103.6
-     - 103.8
-     - 98.0
-     - 87.0
+     - 92.1
+     - 98.2
+     - 102.6
+     - 103.0
+     - 97.6
+     - 86.8
    * - slow_cold, -40 C, code 4
-     - 103.1
-     - 101.5
-     - 96.2
-     - 87.2
-     - 75.6
-     - 63.3
-   * - fast_hot, 85 C, code 23
+     - 102.1
+     - 100.5
+     - 95.4
+     - 86.6
+     - 75.2
      - 63.0
-     - 70.6
-     - 79.9
-     - 90.0
-     - 98.7
-     - 102.5
+   * - fast_hot, 85 C, code 23
+     - 62.4
+     - 69.9
+     - 79.1
+     - 89.3
+     - 98.2
+     - 102.4
 
 The band-pass phase moves by 0.30 to 0.34 degrees per kelvin in these runs
-(18.6 to -24.3 degrees from -40 to 85 C at typical), inside the 0.22 to 0.45
+(18.6 to -24.2 degrees from -40 to 85 C at typical), inside the 0.22 to 0.45
 degrees per kelvin that `make temperature` measured on the whole circuit
 (section 3). Calibrated at zero phase, the model's DC gain stays above
 90 V/V for about 50 K either side. The 16 C rule of section 3 is tighter
@@ -419,16 +419,16 @@ removes.
      - .noise at 250 kHz (nV/rtHz)
      - Gain stage at 10 Hz (nV/rtHz)
    * - typical
-     - 34.7
-     - 31.2
+     - 38.3
+     - 34.4
      - 895
    * - slow_cold
-     - 31.7
-     - 28.5
+     - 35.0
+     - 31.5
      - 809
    * - fast_hot
-     - 36.4
-     - 32.8
+     - 40.1
+     - 36.1
      - 987
 
 The chopped density is π/(2√2), 1.11 times, the density at 250 kHz,
@@ -442,10 +442,11 @@ frozen circuit, since ngspice has no periodic noise analysis.
 The spike bench runs the whole circuit at code 16 with the bridge at zero and
 a time step of 0.2 ns, and reads the departure of GIP and GIP - GIN from
 their settled levels after a rising PH edge. Over the five samples the
-single-ended spike was -47.4 to -55.1 mV, the differential spike -0.22 to
-0.43 mV and its time constant (area over peak) 0.28 to 0.78 ns, 0.47 ns on
-average. With the worst spike the model gives (2τ/T)·Vs = 0.10 uV for a
-wide-band chopper and (2τ/T)²·Vs = 2.4e-5 uV for this one. The spikes do not
+single-ended spike was -46.8 to -53.2 mV, the differential spike -0.44 to
+0.37 mV and its time constant (area over peak) 0.02 to 0.60 ns, 0.30 ns on
+average. With the worst spike and the average time constant the model gives
+(2τ/T)·Vs = 0.068 uV for a wide-band chopper and (2τ/T)²·Vs = 1.0e-5 uV for
+this one. The spikes do not
 limit the offset of this design, whose calibrated offsets of 1 to 3 uV come
 from other sources.
 
@@ -560,14 +561,10 @@ input transconductance, or on the branch that built each part, as named.
 10.1 Mismatch at slow_cold
 --------------------------
 
-`make mismatch JOBS=3` ran the offset bench of commit 534a231 (the circuits
-of the CI run in the README) on 20 fixed-seed samples at slow_cold. Samples
-3 and 14 gave no figures: their operating points did not converge and
-ngspice aborted the transient. The same deck of sample 3, run again by hand
-in a copy of its folder, converged at its operating point and ran to its
-end, but sample 3 failed again in the CI run of commit e6cfb93; the offset
-deck now raises ngspice's iteration limits (doc/failures.rst, section 9). The table below gives the
-other 18 samples, summarised from their post scripts' figures.
+`make mismatch JOBS=4` ran the offset bench of commit 1ae2e8b (the circuits
+of the CI run in the README) on 20 fixed-seed samples at slow_cold, and
+every sample ran to its end. The table below gives their figures,
+summarised from their post scripts.
 
 .. list-table::
    :header-rows: 1
@@ -578,24 +575,29 @@ other 18 samples, summarised from their post scripts' figures.
      - Sigma
      - Range
    * - vos_uv (uV)
-     - -0.053
-     - 1.049
-     - -1.992 to 1.852
+     - 0.069
+     - 1.013
+     - -2.007 to 2.277
    * - gain_cal (V/V)
-     - 101.61
-     - 0.441
-     - 100.70 to 102.36
+     - 101.70
+     - 0.433
+     - 100.86 to 102.51
    * - ocm_mv (mV)
-     - -1.67
-     - 1.73
-     - -4.68 to 0.76
+     - -0.74
+     - 1.72
+     - -3.61 to 2.59
    * - cal_code
      - 4
      - 0
      - 4 to 4
 
 Against the record of section 4, the sigma of the calibrated gain fell from
-3.06 to 0.44 V/V, and every sample calibrated to code 4.
+3.06 to 0.43 V/V, inside the aim of 1 V/V, and every sample calibrated to
+code 4. The same target on commit 534a231, before the output filter's
+change, gave 101.61 ± 0.44 V/V, -4.68 to 0.76 mV of output common mode and
+no figures for samples 3 and 14, whose operating points did not converge;
+the offset deck now raises ngspice's iteration limits (doc/failures.rst,
+section 9).
 
 10.2 Gain of the in-phase path
 ------------------------------
@@ -655,3 +657,23 @@ design the nodes of the path came back in the order below after the return
 The output filter's linear settling from the clipped output predicts 99 us
 from its measured step response, against 97 us seen, so no saturated node
 holds the recovery beyond the filter.
+
+That reading held for the typical corner of that design; at slow_cold the
+recovery read 131 us in the CI run of commit e6cfb93, and a cut copy of the
+deck showed the demodulator's outputs clipping while the filter's input node
+followed the output's slope (doc/failures.rst, section 9).
+
+10.5 Output filter
+------------------
+
+`make output_filter` prints a linear model of the output filter (an ideal
+opamp, the band-pass envelope ahead as one pole of 2Q/w0) for the design
+as it stands: a real pole at 148.9 kHz and a pair at 29.7 kHz with Q 0.66,
+-3 dB at 27.0 kHz, 0.9946 of the DC gain at 5 kHz, and 1.59 times the
+500 kHz attenuation of the former 20 kHz Butterworth pair. After the
+linearity bench's overload (-1.36 V clipped, then +0.51 V), the running
+chop-period mean of the output stays within 0.1 % from 62.7, 64.2 and
+67.0 us with every R and C scaled by 0.85, 1 and 1.19, against 86.2, 100.3
+and 117.9 us for the former pair. The scale of 1.19 is the ratio of the
+former pair's ring period in the slow_cold overload run to its period at
+20 kHz.

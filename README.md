@@ -11,9 +11,9 @@ gain of 100 V/V on a ±5 mV bridge. The input is modulated at 250 kHz, gained
 by ten in a fully differential folded-cascode stage and filtered by a gm-C
 band-pass of Q 5 centred on the chopping frequency. A current-mode
 demodulator returns the signal to baseband as a current, and an output stage
-turns it into a low-impedance voltage through a second-order 20 kHz
-Butterworth low-pass, so the outputs drive a sampling converter without the
-chopping ripple. Because the band-pass passes only
+turns it into a low-impedance voltage through a third-order low-pass of
+27 kHz, so the outputs drive a sampling converter without the chopping
+ripple. Because the band-pass passes only
 the fundamental of the modulated signal, the spikes of the input switches
 leave a residual of (2τ/T)²·Vs instead of the wide-band (2τ/T)·Vs.
 
@@ -47,7 +47,7 @@ The blocks are connected as shown below.
 ```
  CALP/CALN (5 mV)
       |
- INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 20 kHz]--> OUTP/OUTN
+ INP -+-[chop_in]--[gain_stage x10]--[bandpass Q5 T4..T0]--+-[demod I]--[outbuf 27 kHz]--> OUTP/OUTN
  INN -+     ^ PH, CAL                     node 1            +-[demod_q, integrate]--[comparator]--> CMP
             |                                                    ^ PQ, DUMP          ^ STROBE
  CLK, RST_N, CAL_EN --[naichop_ctrl]-- PH PQ CAL T4..T0 STROBE DUMP DONE --[drivers]
@@ -56,80 +56,68 @@ The blocks are connected as shown below.
 
 ## 3 Results
 
-The circuits of this design were last changed in commit be64e51. A whole
-.ci/run on a clean clone of commit e6cfb93 was started on them; at the time
-of writing it had finished the drawn core's configuration (SIGNOFF PASS),
-the chain, startup, loops and noise benches at the three corners, the logic
-and flow benches, the offset bench (its sample 3 at slow_cold failed at its
-operating point, which commit ab30170 mends in the bench; doc/failures.rst,
-section 9), the model bench and part of the demod bench; the linearity,
-outbuf, bandpass, chop_in and current benches and the faults were still to
-run. No complete CI run of this design
-was seen here. The figures below name their run: "CI" is that run of commit
-e6cfb93, "sim" a `signoff sim` of one bench at one corner on the same
-circuits (commits be64e51 to e6cfb93, which change no circuit), and
-"record" a make target of doc/records.rst, section 10. In every run the
-modulator and the gain stage are simulated as extracted from their layout
-and every other block as a schematic with junction areas and estimated
-wire loads; the whole-circuit benches load OUTP and OUTN with a converter's
-input branch and read its caps. Ranges are over five fixed-seed mismatch
-samples unless named.
+The circuits of this design were last changed in commit e690858. The
+figures below come from the whole .ci/run that was made on a clean clone of
+commit 1ae2e8b with an empty HOME ("CI"): both configurations ended SIGNOFF
+PASS, with every row of the specification and every project row met and the
+three planted faults caught. "Record" names a make target of
+doc/records.rst, section 10. In every run the modulator and the gain stage
+are simulated as extracted from their layout and every other block as a
+schematic with junction areas and estimated wire loads; the whole-circuit
+benches load OUTP and OUTN with a converter's input branch and read its
+caps. Ranges are over five fixed-seed mismatch samples.
 
 | Figure                          | Limit            | typical          | slow_cold        | fast_hot         | Run             |
 |---------------------------------|------------------|------------------|------------------|------------------|-----------------|
-| fullscale_error_pct (%)         | ≤ 10             | 3.22             | 2.18             | 2.37             | CI, chain       |
-| gain_dc (V/V)                   | 90 to 110        | 103.22           | 102.16           | 102.37           | CI, chain       |
-| gain_5k (V/V)                   | 90 to 110        | 101.13           | 99.40            | 100.45           | CI, chain       |
-| ripple_pct (%)                  | ≤ 0.3 (own)      | 0.078            | 0.263            | 0.063            | CI, chain       |
-| idd_ua (uA)                     | ≤ 400, typical   | 332.93           | 290.00           | 381.46           | CI, chain       |
+| fullscale_error_pct (%)         | ≤ 10             | 3.27             | 1.97             | 2.30             | CI, chain       |
+| gain_dc (V/V)                   | 90 to 110        | 103.27           | 101.97           | 102.29           | CI, chain       |
+| gain_5k (V/V)                   | 90 to 110        | 101.04           | 99.55            | 100.31           | CI, chain       |
+| ripple_pct (%)                  | ≤ 0.3 (own)      | 0.129            | 0.081            | 0.223            | CI, chain       |
+| idd_ua (uA)                     | ≤ 400, typical   | 332.93           |                  |                  | CI, chain       |
 | idd_ua, budget (uA)             | ≤ 385 (own)      | 332.93           |                  |                  | CI, chain       |
 | cal_time_us (us)                | ≤ 200            | 162.5            | 162.5            | 162.5            | CI, chain       |
-| cal_code, ac_code               |                  | 12, 12           | 4, 4             | 23, 23           | CI, chain       |
 | code_error_lsb (LSB)            | -1 to 1          | 0                | 0                | 0                | CI, chain       |
 | q_settle_lsb (LSB)              | ≤ 0.15 (own)     | 0.020            | 0.055            | 0.085            | CI, chain       |
 | q_dump_lsb (LSB)                | ≤ 0.05 (own)     | 0.006            | 0.013            | 0.005            | CI, chain       |
-| settle_us (us)                  | ≤ 20             | 4.42             | 1.13             | 3.30             | CI, startup     |
-| vos_uv (uV)                     | -30 to 30        | -0.28 to 1.10    | -0.51 to 1.85 (4) | -0.14 to 1.61 (4) | CI, offset    |
-| gain_cal (V/V)                  | 90 to 110 (own)  | 103.26 to 103.87 | 101.61 to 102.36 (4) | 102.37 to 102.70 (4) | CI, offset |
-| ocm_mv (mV)                     | ±20 (own)        | -2.58 to 1.28    | -4.16 to 0.35 (4) | 0.90 to 2.61 (4) | CI, offset     |
-| inl_pct (%)                     | ≤ 0.1 (own)      |                  | 0.0034           |                  | sim, linearity  |
-| recovery_us (us)                | ≤ 100 (own)      |                  | 131 (pending)    |                  | sim, linearity  |
-| vos_out_mv (mV)                 | ±0.5 (own)       | -0.127 to 0.170  | -0.194 to 0.246 (2) |               | CI, demod       |
-| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.038 to 0.050  | -0.016 to 0.056 (2) |               | CI, demod       |
-| gain_path, sigma/mean (%)       |                  | 0.18             |                  |                  | sim, demod      |
-| gain_change_10meg_pct (%)       | ±0.5 (own)       | -0.00001         | -0.00004         | -0.00002         | sim, outbuf     |
-| gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.204            | 0.281            | 0.188            | sim, outbuf     |
-| settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0119           | 0.0124           | 0.0207           | sim, outbuf     |
-| ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.075            | 0.055            | 0.116            | sim, outbuf     |
+| settle_us (us)                  | ≤ 20             | 4.79             | 1.13             | 3.64             | CI, startup     |
+| vos_uv (uV)                     | -30 to 30        | -0.75 to 0.35    | -0.96 to 1.28    | -0.75 to 0.22    | CI, offset      |
+| gain_cal (V/V)                  | 90 to 110 (own)  | 103.07 to 103.57 | 101.70 to 102.51 | 102.07 to 102.52 | CI, offset      |
+| ocm_mv (mV)                     | ±20 (own)        | -0.76 to 3.96    | -2.15 to 2.59    | 0.42 to 5.37     | CI, offset      |
+| inl_pct (%)                     | ≤ 0.1 (own)      | 0.0043           | 0.0075           | 0.0018           | CI, linearity   |
+| recovery_us (us)                | ≤ 100 (own)      | 76               | 94               | 64               | CI, linearity   |
+| vos_out_mv (mV)                 | ±0.5 (own)       | -0.141 to 0.201  | -0.184 to 0.305  | -0.142 to 0.191  | CI, demod       |
+| outbuf_vos_mv (mV)              | ±0.3 (own)       | -0.026 to 0.026  | -0.023 to 0.016  | -0.034 to 0.036  | CI, demod       |
+| gain_path, sigma/mean (%)       |                  | 0.163            | 0.155            | 0.188            | CI, demod       |
+| gain_change_10meg_pct (%)       | ±0.5 (own)       | 0.000001         | 0.000009         | -0.000002        | CI, outbuf      |
+| gain_change_sampler_pct (%)     | ±0.5 (own)       | 0.277            | 0.319            | 0.261            | CI, outbuf      |
+| settle_error_pct (%)            | ≤ 0.05 (own)     | 0.0131           | 0.0165           | 0.0190           | CI, outbuf      |
+| ripple_rms_pct (%)              | ≤ 0.3 (own)      | 0.043            | 0.025            | 0.080            | CI, outbuf      |
 | pm_gain_dm_deg (deg)            | ≥ 50             | 60.0             | 56.4             | 64.0             | CI, loops       |
 | pm_gain_cm_deg (deg)            | ≥ 50             | 60.3             | 62.1             | 59.3             | CI, loops       |
 | pm_filter_deg (deg)             | ≥ 50             | 62.1             | 61.4             | 64.8             | CI, loops       |
-| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 73.4             | 79.6             | 69.1             | CI, loops       |
-| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 66.2             | 68.1             | 62.8             | CI, loops       |
-| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.6             | 85.1             | 86.3             | CI, loops       |
-| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 92.9             | 93.7             | 92.2             | CI, loops       |
+| pm_outbuf_dm_deg (deg)          | ≥ 60 (own)       | 80.2             | 85.1             | 77.2             | CI, loops       |
+| pm_outbuf_cm_deg (deg)          | ≥ 60 (own)       | 66.4             | 68.1             | 63.2             | CI, loops       |
+| pm_outbuf_null_deg (deg)        | ≥ 60 (own)       | 85.5             | 84.9             | 86.2             | CI, loops       |
+| pm_demod_cm_deg (deg)           | ≥ 60 (own)       | 101.1            | 102.3            | 100.6            | CI, loops       |
 | t0_gain_dm                      | ≥ 14 (own)       | 19.2             | 23.6             | 15.5             | CI, loops       |
-| bp_q                            | 4.5 to 5.5 (own) | 5.02             | 5.02             | 4.98             | CI, chain       |
-| gain_error_pct (%)              | -2 to 2          | 0.21             | -0.05            | 0.03             | CI, model       |
+| bp_q                            | 4.5 to 5.5 (own) | 5.00             | 5.00             | 4.97             | CI, bandpass    |
+| gain_error_pct (%)              | -2 to 2          | 0.18             | 0.12             | 0.09             | CI, model       |
+| core_pm_dm, core_pm_cm (deg)    | ≥ 50             | 57.4, 64.5       | 53.7, 67.9       | 61.4, 62.4       | CI, core        |
 
 The noise bench gave en_250k_nv of 34.40, 31.45 and 36.07 nV/rtHz against
-40 (CI), about 3 nV/rtHz above the design before the band-pass change. The
-logic bench passed its 75 cases with no unknown output, and the flow routed
-with no violation and setup and hold slacks of 20.02 and 0.669 ns (slow) and
-19.99 and 0.166 ns (fast), all in the same CI run. Figures in parentheses
-count the samples that had finished; offset sample 3 at slow_cold had
-failed. The linearity bench at typical, on commit 7595a86 (the
-band-pass change with the mirror demodulator), gave inl_pct 0.011 % and
-recovery_us 101 us. The drawn core's configuration ended SIGNOFF PASS in
-the same CI run (core_pm_dm 53.7 and core_pm_cm 62.4 degrees at worst); the planted
-faults of the band-pass damping and the output stage's R2 were retyped for
-the new lengths (tests/faults) and not run here.
+40. The logic bench passed its 75 cases with no unknown output, and the flow
+routed with no violation and setup and hold slacks of 20.02 and 0.669 ns
+(slow) and 19.99 and 0.166 ns (fast). The linearity bench calibrated no
+code; it set codes 12, 4 and 23, the codes that the chain's calibration
+reached, and the overload put the sampled output at -1.58, -1.30 and
+-1.64 V. The record of 20 mismatch samples at slow_cold is in
+doc/records.rst, section 10.
 
-Every row of the specification was met in the runs above. Of the project's
-own rows, overload_recovery misses at slow_cold and stands on the pending
-list (signoff/pending). The offset stretch of 10 uV is met, the noise
-stretch of 25 nV/rtHz is not, and the output ripple's aim of 0.05 % rms is
-not. The rows marked own are the project's, from the design reviews.
+Every row of the specification and every project row was met in that run,
+and the pending list is empty. The offset stretch of 10 uV and the
+linearity aim of 0.05 % are met; the noise stretch of 25 nV/rtHz and the
+output ripple's aim of 0.05 % rms (0.080 % at fast_hot) are not. The rows
+marked own are the project's, from the design reviews.
 
 ### Supply current by block
 
@@ -137,8 +125,9 @@ The table below gives each block's current from VDD at typical, from the
 operating point of the `current` bench (bridge at zero, code 12, switches
 held still as after calibration), run by `make current` before the output
 stage (commit 96e4716), with it (commit 320e5cd) and on this design (a
-`signoff sim` of the circuits of commit be64e51); `signoff run` does not run
-that bench, since no row reads it. The bias block's figure includes the
+`signoff sim` of the circuits of commit be64e51, whose biased devices the
+output filter's change of commit e690858 left as they were); `signoff run`
+does not run that bench, since no row reads it. The bias block's figure includes the
 references that it sources into the other blocks' own diodes. The switching
 current of the drivers is not in an operating point; it is the difference
 to the chain's transient mean (idd_ua).
@@ -205,6 +194,7 @@ tb/.
 | path_gain     | the demod bench on 20 fixed-seed samples at slow_cold               |
 | outbuf_cm     | the in-phase path's output common mode, five samples a corner       |
 | overload      | the overload of the linearity bench after a whole calibration       |
+| output_filter | linear model of the output filter: poles, ripple, overload recovery |
 | precal        | the offset at code 16 before calibration, five samples a corner     |
 | records       | the model's records: code, frequency, temperature, noise, spikes    |
 | plots         | the datasheet's curves (installs matplotlib in build/venv)          |
@@ -212,33 +202,42 @@ tb/.
 
 ## 5 Simulation cost
 
-The last complete CI run, of commit 320e5cd before this design, took
-12,803 CPU s (3.56 CPU hours) and 30.1 minutes of wall time on eight cores.
-This design adds three costs, measured in `signoff sim` runs on a machine
-shared with other runs: the linearity bench, 1,244 to 1,314 CPU s a corner
-(924 us of whole-circuit transient at about 1.35 CPU s a microsecond, after
-a bank sweep); the demod bench's full-scale copy, about 19 CPU s a sample
-(about 290 s over its fifteen samples); and nothing measurable in the new
-circuits themselves. The whole run should therefore take about 16,900 CPU s
-(4.7 CPU hours), about 38 minutes on eight cores and more than CI's limit of
-120 minutes on two. No complete run of this design was timed here. The
-datasheet, section 9, gives the cost of every bench from the earlier run.
+The CI run of section 3 took 17,164 CPU s (4.77 CPU hours: 17,084 s user
+and 80 s system, from `time` around .ci/run) and 52.1 minutes of wall time
+on eight cores, against 12,803 CPU s and 30.1 minutes for the last complete
+run before this design (commit 320e5cd). It is over the budget of 3.5 CPU
+hours and over CI's aim of 30 minutes on eight cores, and a two-core
+machine would need about 143 minutes. The wall time is longer than a
+perfect share of eight cores (36 minutes) because the linearity bench's
+three runs of 1,295 to 1,345 s started 26 minutes into the run (their
+folders' first files) and ended it with three cores busy.
 
-The linearity bench's time goes on its first level (152 us from the
-operating point), five levels of 128 us, a 100 us overload and 160 us of
-recovery. Two cheaper schedules were tried and dropped (doc/failures.rst,
-section 9): 48 us levels with the settling taken out by one step response
-read 0.231 % against 0.152 %, and 64 us levels after an equal step read
-the levels in the middle of the output filter's ringing. A longer
-simulator step saved 11 %.
+Read from the run folders of that run (the span of each folder's files,
+close to its CPU time with the machine full), the time went as below.
+
+| Bench        | Share | Seconds | Each run                                  |
+|--------------|-------|---------|-------------------------------------------|
+| offset       | 46 %  | 7,700   | 497 to 554 s a sample, 15 samples         |
+| linearity    | 23 %  | 3,950   | 1,295 to 1,345 s a corner                  |
+| chain        | 13 %  | 2,134   | 692 to 743 s a corner                      |
+| model        | 6 %   | 1,054   | 337 to 361 s a corner                      |
+| demod        | 6 %   | 943     | 56 to 69 s a sample, 15 samples            |
+| the rest     | 6 %   | 1,080   | outbuf, model_blocks, startup, noise, loops, flow and the short benches |
+
+The linearity bench is this design's new cost. Its time goes on its first
+level (152 us from the operating point), five levels of 128 us, a 100 us
+overload and 160 us after the return. Two cheaper schedules were tried and
+dropped (doc/failures.rst, section 9): 48 us levels with the settling taken
+out by one step response read 0.231 % against 0.152 %, and 64 us levels
+after an equal step read the levels in the middle of the output filter's
+ringing. A longer simulator step saved 11 %. With the faster output filter
+the recovery ends by 94 us, so the 160 us after the return could be cut;
+that was not tried.
 
 The output stage and the converter's sampler made every whole-circuit run
 dearer. A 40 us probe of the amplifier at typical (CAL_EN low, outside CI)
 took 22.3 CPU s before the output stage, 26.3 s with it and 1 pF a side, and
-34.8 s with the converter sampling. The whole run of commit 28d0270, with
-the converter on from DONE, took 15,227 CPU s, its chains 956 to 1,036 s
-and its offset samples 515 to 665 s, against 507 to 515 s and 283 to 297 s
-in the run of commit bd065ff (7,081 CPU s). Three attempts brought it down:
+34.8 s with the converter sampling. Three attempts brought that down:
 
 1. The converter's sampler lost its non-overlap generator and starts at
    DONE (commit 28d0270), which took the probe from 45.0 to 34.8 s.
@@ -253,10 +252,10 @@ in the run of commit bd065ff (7,081 CPU s). Three attempts brought it down:
    had settled (doc/failures.rst, section 8); reading it 35 us after DONE
    again added about 1,200 s.
 
-The offset bench is now 61 % of the run: fifteen samples of 478 to 540 s,
-each 344 us of whole-circuit transient, of which the calibration takes
-164 us and the settling of the output filter after the step to zero
-128 us. The savings left are in that bench.
+The offset bench is the largest share: fifteen samples, each 344 us of
+whole-circuit transient, of which the calibration takes 164 us and the
+settling of the output after the step to zero 128 us. The savings left are
+there and in the linearity bench's tail.
 
 ## 6 Deviations and open items
 
@@ -284,10 +283,13 @@ The design departs from its plan in the points below.
   steady across the release of RST_N.
 - The input noise meets the row of 40 nV/rtHz but not the stretch of 25 at
   any corner. No attempt at the stretch has been made.
-- The output stage's corner is 20 kHz, not the 30 kHz of the plan, so that
-  a converter clocked from CLK sees at most about 0.2 % p-p of ripple in its
-  samples at any sampling phase. Its output settles more slowly (about
-  11 us of decay), and the benches read later after each step.
+- The output filter is of third order, a real pole at 149 kHz ahead of a
+  pair at 30 kHz with Q 0.66 (-3 dB near 27 kHz at typical), not the 30 kHz
+  Butterworth pair of the plan. The pair's low Q keeps its undershoot under
+  0.1 %, so the output comes back from an overload within the recovery
+  budget, and the third pole takes the 500 kHz ripple down 1.6 times
+  further than the 20 kHz Butterworth pair that it replaced
+  (`make output_filter`, linear model).
 - The output stage's common mode is held by its degenerated pair with a
   common-mode error amplifier ahead of the pair's reference gate, so the
   pair's current mismatch no longer reaches the output common mode.
@@ -297,11 +299,14 @@ The design departs from its plan in the points below.
   Each of its levels is held 128 us, which makes it the dearest bench of
   the run; shorter levels read the staircase during the output filter's
   ringing (doc/failures.rst, section 9).
-- The overload recovery misses 100 us at slow_cold and stands on the
-  pending list with its figure. The output filter settles linearly from the
-  clipped output, and at slow_cold its poles sit about 20 % lower than at
-  typical. A third-order filter with a higher corner was tried on a branch
-  of its own and is not in this design.
+- After an overload the sampled output dips about 0.3 % below the +5 mV
+  reading 60 to 75 us after the bridge returns at typical and slow_cold
+  (datasheet, Figure 10), which the linear model of the filter does not
+  show, after the output stage's nulling integrator comes back from about
+  25 mV of trim that it reaches while the output is clipped
+  (doc/failures.rst, section 9). That dip sets the recovery time (94 us at
+  slow_cold against 100); no attempt to hold the integrator during an
+  overload has been made.
 - The bottom plates of the bank's off capacitors float and drift back
   through the switches' junctions for hundreds of microseconds after reset,
   which moves the band-pass gain by about 0.1 % (doc/failures.rst,
@@ -309,11 +314,11 @@ The design departs from its plan in the points below.
 - Halving the band-pass input transconductor raised the input noise by
   about 3 nV/rtHz at every corner, because the band-pass's own noise is
   now referred through half the transconductance.
-- Two of the 20 samples of `make mismatch`, and one of the CI run, did
-  not converge at their operating point and gave no figures; the same deck
-  converged when run again by hand. The offset deck raises ngspice's
-  iteration limits, and its cause is not known (doc/failures.rst,
-  section 9).
+- Before the offset deck raised ngspice's iteration limits, two of the 20
+  samples of `make mismatch` and one of a CI run did not converge at their
+  operating point; the same deck converged when run again by hand. With
+  the raised limits every sample of the last CI run and of `make mismatch`
+  ran to its end. The cause is not known (doc/failures.rst, section 9).
 - The converter's sampler in the benches has no non-overlap generator: its
   sampling and reset gates cross within one inverter delay. It runs in
   bursts, from 20 us before each reading to its end, because a 40 us
@@ -321,14 +326,11 @@ The design departs from its plan in the points below.
   1 pF (doc/failures.rst, section 8). The records of the held code,
   the quadrature step and the spikes keep the plain 1 pF load.
 - The chain fits its 5 kHz gain over half a period, to hold the CPU time.
-- CI took 3.56 CPU hours, over the budget of 3.5 (section 5).
+- CI took 4.77 CPU hours, over the budget of 3.5, and 52 minutes on eight
+  cores, over the aim of 30 (section 5).
 - The output stage's own bench and loops ran at the crossings (doc/records.rst,
-  section 9); the demod bench and the whole-circuit benches did not.
+  section 9) with its former 20 kHz filter; the demod bench and the
+  whole-circuit benches did not, and none of them was repeated there with
+  the third-order filter.
 - The band-pass, demodulators, output stage, comparator, bias and drivers
   are not drawn.
-- The datasheet's curves were not redrawn for this design. The plot script
-  draws the new gain-spread, common-mode and linearity curves from a
-  complete CI run's folders, and none was seen here; a run of `make
-  records` for the model's curves was stopped to leave the CI run its
-  cores. Every curve still shows the design of commit bd065ff, and the
-  datasheet says so.
