@@ -652,12 +652,14 @@ output near -1.58, -1.30 and -1.64 V differential. After four times full
 scale, held 100 us, the output is back within 0.1 % of its settled value
 76, 94 and 64 us after the bridge returns (Figure 10, bottom). The
 output filter's pair has a Q of 0.66, so it hardly overshoots, and its
-input node barely moves, so the demodulator's outputs stay in their range
-while the output swings back. What sets the time at typical and slow_cold
-is a dip of about 0.3 % below the +5 mV reading 60 to 75 us after the
-return, which the filter's linear model does not show; the output stage's
-nulling integrator comes back over the 40 us before it from the trim that
-it reaches while the output is clipped.
+input node follows the output's slope only weakly: in a copy of the deck
+cut to the overload at slow_cold the demodulator's outputs moved 0.34 V
+differential after the return, against 0.42 V and clipping with the former
+20 kHz filter. What sets the time at typical and slow_cold is a dip of about
+0.3 % below the +5 mV reading 60 to 75 us after the return, which the
+filter's linear model does not show; in that cut deck the output stage's
+nulling integrator came back over the 40 us before the dip from the trim
+that it reached while the output was clipped.
 
 8 Layout
 ========

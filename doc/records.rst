@@ -673,7 +673,10 @@ as it stands: a real pole at 148.9 kHz and a pair at 29.7 kHz with Q 0.66,
 500 kHz attenuation of the former 20 kHz Butterworth pair. After the
 linearity bench's overload (-1.36 V clipped, then +0.51 V), the running
 chop-period mean of the output stays within 0.1 % from 62.7, 64.2 and
-67.0 us with every R and C scaled by 0.85, 1 and 1.19, against 86.2, 100.3
-and 117.9 us for the former pair. The scale of 1.19 is the ratio of the
-former pair's ring period in the slow_cold overload run to its period at
-20 kHz.
+67.0 us with every time constant scaled by 0.85, 1 and 1.19, against 86.2,
+100.3 and 117.9 us for the former pair. The scale of 1.19 is the ratio of
+the former pair's ring period at slow_cold, in a copy of the linearity deck
+cut to the overload (doc/failures.rst, section 9), to its period at 20 kHz.
+The CI run read 76, 94 and 64 us on transistors (README, section 3); the
+difference is the dip that the nulling integrator leaves, which the model
+does not hold.

@@ -38,10 +38,11 @@ XRCP2 vcp1 vcp2 VSS sky130_fd_pr__res_high_po w=0.35 l=540                      
 * differential at most there. C2 is larger than the pair alone needs: with
 * 2.4 pF and 0.1 Mohm (C2*R3 of 0.24 us) the gain to the sampler moved by
 * 0.49 % at slow_cold, with 3.6 pF and 0.15 Mohm by 0.32 % (outbuf bench).
-* On transistors at slow_cold the output dips 0.2 % below its final value
-* 60 to 90 us after an overload, which the linear model does not show. The
-* nulling integrator's trim, about 25 mV off while the output is clipped,
-* returns over the 40 us before it.
+* On transistors at slow_cold (a copy of the linearity deck cut to the
+* overload) the output dips 0.2 % below its final value 60 to 90 us after
+* an overload, which the linear model does not show. The nulling
+* integrator's trim, about 25 mV off while the output is clipped, returns
+* over the 40 us before it.
 XR4P  INP  mp   VSS sky130_fd_pr__res_high_po w=0.35 l=302                                                 $ 0.30 Mohm, the real pole with XC4
 XR4N  INN  mn   VSS sky130_fd_pr__res_high_po w=0.35 l=302                                                 $ as XR4P
 XC4   INP  INN  sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5                                                   $ 4.75 pF floating, 10 pF a side with XCGP/XCGN

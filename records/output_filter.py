@@ -12,8 +12,10 @@
 # attenuation against the former 20 kHz Butterworth pair, and the time after
 # which the 4 us running mean of the output stays within 0.1 % of +5 mV's
 # output after the return from the overload of the linearity bench, with
-# every R and C scaled together by 0.85, 1 and 1.19 (the last is the ring
-# period of the slow_cold overload run against the pair's 20 kHz).
+# every time constant scaled by 0.85, 1 and 1.19 (each R and C by the square
+# root). 1.19 is the former pair's ring period at slow_cold, read from a
+# copy of the linearity deck cut to the overload, against its period at
+# 20 kHz.
 
 import numpy as np
 

@@ -73,7 +73,7 @@ caps. Ranges are over five fixed-seed mismatch samples.
 | gain_dc (V/V)                   | 90 to 110        | 103.27           | 101.97           | 102.29           | CI, chain       |
 | gain_5k (V/V)                   | 90 to 110        | 101.04           | 99.55            | 100.31           | CI, chain       |
 | ripple_pct (%)                  | ≤ 0.3 (own)      | 0.129            | 0.081            | 0.223            | CI, chain       |
-| idd_ua (uA)                     | ≤ 400, typical   | 332.93           |                  |                  | CI, chain       |
+| idd_ua (uA)                     | ≤ 400, typical   | 332.93           | 290.00           | 381.45           | CI, chain       |
 | idd_ua, budget (uA)             | ≤ 385 (own)      | 332.93           |                  |                  | CI, chain       |
 | cal_time_us (us)                | ≤ 200            | 162.5            | 162.5            | 162.5            | CI, chain       |
 | code_error_lsb (LSB)            | -1 to 1          | 0                | 0                | 0                | CI, chain       |
