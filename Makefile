@@ -102,20 +102,29 @@ layout-images: layout
 # Records outside CI
 # ----------------------------------------------------------------------------
 
-CROSSINGS      := ss_cold_passives_low ff_hot_low_supply ff_hot_passives_high
+CROSSINGS      := ss_cold_passives_low ff_hot_low_supply ff_hot_passives_high \
+                  ff_hot_low_supply_passives_high
 CROSS_BENCHES  := chop_in loops startup bandpass demod noise
 MISMATCH_RUNS  := 20
 
-# short benches at the crossings, then the chain at both f0 extremes
+# short benches at the crossings, then the chain at both f0 extremes; the
+# rows that any of these missed are listed at the end
 crossings: rtl layout $(PYENV)
-	mkdir -p build/crossings
+	rm -rf build/crossings; mkdir -p build/crossings
 	for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
-		signoff sim crossings/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.log \
-			|| echo "crossings: $$bench at $$corner did not run" | tee -a build/crossings/failed.log; \
+		{ signoff sim crossings/crossings.toml $$bench --corner $$corner \
+			|| echo "crossings: $$bench at $$corner did not run" >> build/crossings/failed.log; } \
+			| tee build/crossings/$$bench.$$corner.log; \
 	done; done
+	{ signoff sim crossings/crossings.toml noise --corner f0_lowest \
+		|| echo "crossings: noise at f0_lowest did not run" >> build/crossings/failed.log; } \
+		| tee build/crossings/noise.f0_lowest.log
 	signoff sim crossings/f0_lowest.toml chain --corner f0_lowest | tee build/crossings/chain.f0_lowest.log & \
 	signoff sim crossings/f0_highest.toml chain --corner f0_highest | tee build/crossings/chain.f0_highest.log; \
 	wait
+	@echo "crossings: rows missed (stretch rows gate nothing):"
+	@grep -h "^row .*missed" build/crossings/*.log || echo "  none"
+	@cat build/crossings/failed.log 2>/dev/null || true
 
 # quadrature reading after a code step from 8 to 4
 qstep: rtl layout $(PYENV)
