@@ -21,9 +21,11 @@ instead of the (2τ/T)·Vs of a wide-band chopper ("Chopper Stabilization
 Techniques. Part I: Chopper Amplifier Topologies Overview", section
 "Residual Offset and Noise Performances", equations 14 and 15).
 
-The band-pass centre moves with process and temperature (at code 16 it lies
+The band-pass centre moves with process, supply and temperature (at code 16 it lies
 at 183, 228 and 290 kHz at slow_cold, typical and fast_hot in the band-pass
-bench of the CI run of section 4), so the IP tunes it after every reset. The input is switched to a 5 mV
+bench of the CI run of section 4), so the IP tunes it after every reset,
+and a reset is needed again after the supply or the temperature has moved
+(section 6.3). The input is switched to a 5 mV
 calibration voltage, and a successive approximation on the quadrature output
 sets a 5-bit capacitor bank to the code nearest zero phase at 250 kHz. The
 search takes 162.5 us.
@@ -572,11 +574,15 @@ low and no strobe is made. This mode serves to measure the offset before
 calibration. CAL_EN has no synchronizer and must be steady across the
 release of RST_N.
 
-6.3 Recalibration after a temperature change
---------------------------------------------
+6.3 Recalibration after a supply or temperature change
+------------------------------------------------------
 
-The tuning holds for the temperature at which it was made. RST_N must be
-pulsed again after a temperature change of 16 C or more. The band-pass phase
+The tuning holds for the supply and the temperature at which it was made.
+The band-pass transconductors take their currents from resistors at VCM and
+at a 0.57 VDD reference, so its centre follows the supply, and a supply that
+moves across its range afterwards can take the gain below 90 V/V. RST_N
+must be pulsed again after the supply has moved or the temperature has
+changed by 16 C or more. The band-pass phase
 moves by 0.22 to 0.45 degrees per kelvin (`make temperature`, on
 transistors), and from the worst calibration of that run, a search that ended
 one LSB from the code nearest zero phase at -30 C on ss, 16.5 K takes the

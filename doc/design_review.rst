@@ -22,7 +22,9 @@ O5 from the review of the output stage (section 4), made before it was
 built. Cases U3 and U5 come from the same review in use, and OV1 and OV2
 from the review of the output stage in use, made on the waveforms of a
 clean-clone CI run of commit 654dee6 (there they are numbered V1 and V2; the
-prefix keeps them apart from the earlier V cases). Each row gives the
+prefix keeps them apart from the earlier V cases). Case SU1 comes from
+runs of the whole circuit with the supply moved after calibration, which
+are not among this project's records. Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 whether that test exists and what it has shown. Section 2 gives the runs.
 
@@ -139,7 +141,7 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Breaks the gain rows in use, unseen by benches that calibrate and
        measure at one temperature.
      - The datasheet tells the user to pulse RST_N after a temperature change
-       of 16 C or more.
+       of 16 C or more, and after the supply has moved (SU1).
      - make temperature (doc/records.rst, section 3), which sets the rule at
        16 C from the measured phase change per kelvin.
    * - R3
@@ -381,6 +383,11 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - The curves are redrawn from the last CI run and the records of the
        design as it stands, each naming its run.
      - The datasheet, section 5.
+   * - SU1
+     - Gain falls when the supply moves after calibration.
+     - Gain below 90 V/V.
+     - Datasheet section 6.3: pulse RST_N again.
+     - No run here.
 
 2 Runs
 ======

@@ -242,8 +242,9 @@ cos² law for the gain against detuning, with the tuned gain taken from the
 run's own gain and phase, so it is an estimate from the runs and not a run
 itself. The calibration at -30 C on ss ended one LSB from the code nearest
 zero phase (12.85 degrees, inside the code row), and from there 16.5 K is
-enough to reach 90 V/V. The recalibration rule of the datasheet is therefore
-a change of 16 C.
+enough to reach 90 V/V. The datasheet's recalibration rule for temperature
+is therefore a change of 16 C; it asks for a new calibration after a move
+of the supply as well, which these runs did not vary.
 
 4 Mismatch
 ==========

@@ -17,10 +17,11 @@ ripple. Because the band-pass passes only
 the fundamental of the modulated signal, the spikes of the input switches
 leave a residual of (2τ/T)²·Vs instead of the wide-band (2τ/T)·Vs.
 
-The band-pass centre moves with process and temperature, so it is tuned after
-every reset. The input is switched to a 5 mV calibration voltage, and a
-successive approximation sets a 5-bit capacitor bank, eight chop periods a
-step. A quadrature demodulator integrates its output current over the last
+The band-pass centre moves with process, supply and temperature, so it is
+tuned after every reset, and RST_N is pulsed again after the supply or the
+temperature has moved (datasheet, section 6.3). The input is switched to a
+5 mV calibration voltage, and a successive approximation sets a 5-bit
+capacitor bank, eight chop periods a step. A quadrature demodulator integrates its output current over the last
 two chop periods of each step, so the 500 kHz ripple integrates to zero and
 no slow low-pass delays the reading, and a StrongARM comparator reads the
 sign of the band-pass phase at 250 kHz at the end of that window. A half-LSB
