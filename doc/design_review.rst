@@ -22,9 +22,10 @@ O5 from the review of the output stage (section 4), made before it was
 built. Cases U3 and U5 come from the same review in use, and OV1 and OV2
 from the review of the output stage in use, made on the waveforms of a
 clean-clone CI run of commit 654dee6 (there they are numbered V1 and V2; the
-prefix keeps them apart from the earlier V cases). Case SU1 comes from
-runs of the whole circuit with the supply moved after calibration, which
-are not among this project's records. Each row gives the
+prefix keeps them apart from the earlier V cases). Case N1 comes from the
+noise bench run at further crossings of the specification's ranges, and
+SU1 from runs of the whole circuit with the supply moved after calibration,
+which are not among this project's records. Each row gives the
 failing case, its severity, the fix and the test or run that covers it, with
 whether that test exists and what it has shown. Section 2 gives the runs.
 
@@ -383,6 +384,13 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - The curves are redrawn from the last CI run and the records of the
        design as it stands, each naming its run.
      - The datasheet, section 5.
+   * - N1
+     - Input noise reads 41.2 nV/rtHz with fast transistors hot and res and
+       cap high.
+     - Misses the noise row.
+     - Not fixed; four tries left out.
+     - Noise row at both such crossings, make crossings: 41.19 and 40.73,
+       pending.
    * - SU1
      - Gain falls when the supply moves after calibration.
      - Gain below 90 V/V.

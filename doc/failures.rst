@@ -45,6 +45,39 @@ the block testbenches at the corner named; chain notes from the whole circuit.
    forced-state recovery were run at each corner.
 4. Narrow pfet diodes (W of 1 to 2 um) mirrored about 30 % above their width
    ratio. The ratios were set from simulation.
+5. The input noise reads 41.19 nV/rtHz at ff, 1.98 V, 85 C with res and cap
+   high and 40.73 at 1.62 V (noise bench at those crossings, commit
+   b4e5459), against 40. Halving the input transconductor referred the
+   band-pass's own noise to the input through half the transconductance.
+   In the per-device .noise contributions at 1.62 V the gain stage held 73 %
+   of the power and the band-pass 26 %, about three quarters of it from the
+   four loads. Four changes of the loads were tried and left out, so the
+   miss stands in the pending list:
+
+   a. Low-threshold loads at gm/Id near 4, without a resistor: 39.12 and
+      38.84 nV/rtHz, but their drain conductance near triode took Q to
+      4.15 at typical.
+   b. Each load with a source resistor that drops about 0.2 V (gm*R about
+      1.5) on a low-threshold pfet, and each common-mode diode the same
+      device and resistor scaled, at the old diode currents: 37.74 at
+      1.98 V, Q 4.72 at typical, and the node-2 common-mode loop at 46
+      degrees, since the diode's resistor slowed the gate node; 42 degrees
+      with a 2 pF bypass across that resistor.
+   c. As b with the diodes at 2 and 4 times their old current: 72.5 and
+      71.5 degrees at typical, for 31 uA more supply current.
+   d. As b with the diodes at 1.5 and 2 times their old current, the sinks
+      re-centred and the damping resistor lengthened for Q 5 (commit
+      b1ffa8f): 37.80 and 37.97 nV/rtHz, 31.94 at typical, common-mode
+      margins of 57.7 degrees or more and 12.3 uA more supply. At the
+      lowest centre frequency (ss, 1.62 V, 85 C, res and cap high) the
+      chain read gain_dc 88.77 and gain_5k 87.29 V/V against 90, a
+      full-scale error of 11.2 % against 10 and a calibration one code
+      from the code nearest zero phase, and Q read 4.44 and 4.40 at ff,
+      1.62 V, 85 C with typical and high passives against 4.5. The loads'
+      0.2 V drop leaves them 0.47 V at 1.62 V, 0.17 V above their
+      saturation voltage at 85 C, so their drain conductance rises to
+      3.3 uS there against 2.0 at typical, which lowers Q and the gain.
+      That design was reverted to the circuits of b4e5459.
 
 3 Demodulator and comparator
 =============================

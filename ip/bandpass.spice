@@ -104,28 +104,20 @@ XB1  OUTP OUTN T4 T3 T2 T1 T0 HALF VSS bandpass_bank
 XB2  N2P  N2N  T4 T3 T2 T1 T0 HALF VSS bandpass_bank
 
 * ---- loads ----------------------------------------------------------------------
-* Node 1 loads carry 26 uA a side and node 2 loads 15 uA, at gm/Id near 8
-* with L = 2. Their noise is the largest share of the band-pass's, so each
-* has a source resistor that drops about 0.2 V (7.5 kohm at node 1, 13 kohm
-* at node 2; gm*R about 1.5), which halves its noise current and takes its
-* drain conductance to about 0.4. Low-threshold pfets give back the gate
-* room that the drop takes.
-XML1P OUTP C1I Y1P VDD sky130_fd_pr__pfet_01v8_lvt w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
-XML1N OUTN C1I Y1N VDD sky130_fd_pr__pfet_01v8_lvt w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
-XRL1P Y1P VDD VSS sky130_fd_pr__res_high_po w=1.41 l=31.97
-XRL1N Y1N VDD VSS sky130_fd_pr__res_high_po w=1.41 l=31.97
-XML2P N2P  C2I Y2P VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
-XML2N N2N  C2I Y2N VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
-XRL2P Y2P VDD VSS sky130_fd_pr__res_high_po w=1.41 l=55.41
-XRL2N Y2N VDD VSS sky130_fd_pr__res_high_po w=1.41 l=55.41
+* Node 1 loads carry 26 uA a side and node 2 loads 15 uA. They run at gm/Id
+* near 8 with L = 2 because their noise is the largest share of the total.
+XML1P OUTP C1I VDD VDD sky130_fd_pr__pfet_01v8 w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
+XML1N OUTN C1I VDD VDD sky130_fd_pr__pfet_01v8 w=25.3 l=2 ad=7.337 as=7.337 pd=51.18 ps=51.18
+XML2P N2P  C2I VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
+XML2N N2N  C2I VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12  as=8.12  pd=56.58 ps=56.58
 
 * ---- damping and common-mode sense ------------------------------------------
-* The damping gm_q is a resistor across node 1 (2 x 335 kohm) and its centre
+* The damping gm_q is a resistor across node 1 (2 x 297 kohm) and its centre
 * tap is the common-mode sense. Node 2 needs a sense too, and its 2 x 600 kohm
 * adds about a fifth of the damping and a low-pass leak near 0.08 at DC.
 * Q = 5 counts these, the load and drain conductances and the switches.
-XRD1P OUTP S1   VSS sky130_fd_pr__res_high_po w=0.69 l=708.6
-XRD1N S1   OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=708.6
+XRD1P OUTP S1   VSS sky130_fd_pr__res_high_po w=0.69 l=628.0
+XRD1N S1   OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=628.0
 XRD2P N2P  S2   VSS sky130_fd_pr__res_high_po w=0.35 l=643.33
 XRD2N S2   N2N  VSS sky130_fd_pr__res_high_po w=0.35 l=643.33
 
@@ -137,34 +129,27 @@ XRR2 REF VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1448.97
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- common-mode feedback, node 1 -------------------------------------------
-* The load gates sit near 0.55 V at slow_cold, below where an nfet pair can
-* drive them. A fixed sink sets the diode current at C1O and the pair trims
-* it by injecting through a short pfet mirror. The diode is a low-threshold
-* pfet with its own source resistor, both scaled from a load (1 : 8.4 at
-* node 1, 1 : 7 at node 2), so the loads follow it at every corner. Its
-* current (3.5 uA at node 1, 2.3 uA at node 2, typical) puts the pole of the
-* gate node, which the diode's resistor slows, far enough above the loop's
-* crossover for 57 degrees or more. The sink and the pair tail are sized so
-* that the trim is centred at typical and spans the load current from
-* slow_cold to fast_hot with margin, which also keeps node 1 from latching
-* low while node 2 sits high.
-XMC11 XC1 S1  TC1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC12 VDD REF TC1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC13 TC1 IB  VSS VSS sky130_fd_pr__nfet_01v8 w=5.1 l=2 ad=1.479 as=1.479 pd=10.78 ps=10.78
-XMC14 XC1 XC1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMC15 C1O XC1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMC16 C1O C1O Y1D VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRC16 Y1D VDD VSS sky130_fd_pr__res_high_po w=1.41 l=269.61
-XMC17 C1O IB  VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The load gates sit near 0.3 V at slow_cold (pfet_01v8 needs about 1.35 V
+* of Vsg), below where an nfet pair can drive them. A fixed sink sets the
+* diode current at C1O and the pair trims it by injecting through a short
+* pfet mirror. The sink and the pair tail are sized so that the trim spans
+* the load current from slow_cold to fast_hot with margin, which also keeps
+* node 1 from latching low while node 2 sits high.
+XMC11 XC1 S1  TC1 VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC12 VDD REF TC1 VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC13 TC1 IB  VSS VSS sky130_fd_pr__nfet_01v8     w=3.4 l=2   ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMC14 XC1 XC1 VDD VDD sky130_fd_pr__pfet_01v8     w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC15 C1O XC1 VDD VDD sky130_fd_pr__pfet_01v8     w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC16 C1O C1O VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMC17 C1O IB  VSS VSS sky130_fd_pr__nfet_01v8     w=4.6 l=2   ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 * ---- common-mode feedback, node 2 -------------------------------------------
-XMC21 XC2 S2  TC2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC22 VDD REF TC2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC23 TC2 IB  VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18
-XMC24 XC2 XC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC25 C2O XC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC26 C2O C2O Y2D VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC26 Y2D VDD VSS sky130_fd_pr__res_high_po w=1.41 l=387.90
-XMC27 C2O IB  VSS VSS sky130_fd_pr__nfet_01v8 w=5.7 l=2 ad=1.653 as=1.653 pd=12 ps=12
+XMC21 XC2 S2  TC2 VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC22 VDD REF TC2 VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=1   ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMC23 TC2 IB  VSS VSS sky130_fd_pr__nfet_01v8     w=3.4 l=2   ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMC24 XC2 XC2 VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMC25 C2O XC2 VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMC26 C2O C2O VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMC27 C2O IB  VSS VSS sky130_fd_pr__nfet_01v8     w=3   l=2   ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 .ends bandpass

@@ -314,7 +314,13 @@ The design departs from its plan in the points below.
   section 9). The benches read the gain 35 us after DONE, inside that drift.
 - Halving the band-pass input transconductor raised the input noise by
   about 3 nV/rtHz at every corner, because the band-pass's own noise is
-  now referred through half the transconductance.
+  now referred through half the transconductance. With fast transistors
+  at 85 C and res and cap high the noise bench reads 41.19 nV/rtHz at
+  1.98 V and 40.73 at 1.62 V against the row of 40, a miss listed in
+  signoff/pending (`make crossings`; naichop records, section 1). Four
+  changes of the band-pass were tried and left out (naichop design
+  failures, section 2): the one that met the row took the gain at the
+  lowest centre frequency below 90 V/V.
 - Before the offset deck raised ngspice's iteration limits, two of the 20
   samples of `make mismatch` and one of a CI run did not converge at their
   operating point; the same deck converged when run again by hand. With
