@@ -475,7 +475,11 @@ transient. The band-pass, demodulators, output stage, comparator, bias and
 drivers have no layout, so no figure includes their extracted parasitics.
 The crossings, the centre-frequency extremes and the temperature record were
 run on earlier commits, before the output stage (doc/records.rst), and were
-not repeated on this design. The output stage's rows come from the outbuf
+not repeated on this design, except the noise bench, which ran at four
+crossings on the circuits of this design (commit b4e5459). With fast
+transistors at 85 C and res and cap high it reads 41.19 nV/rtHz at 1.98 V
+and 40.73 at 1.62 V, above the specification's 40; that miss is on the
+pending list (README, section 6). The output stage's rows come from the outbuf
 bench (the in-phase path from a node-1 source at full scale under its three
 loads) and from the demod bench (its own offset with its inputs open).
 

@@ -26,71 +26,98 @@ section 10 the runs of the present design.
 the specification's ranges, defined in crossings/crossings.toml: ss at 1.62 V
 and -40 C with res and cap low, ff at 1.62 V and 85 C with typical passives,
 and ff at 1.98 V and 85 C with res and cap high. The table below gives the
-figures each bench prints, and every row of the specification and of the
-project that these benches carry was met at all three. The only misses are
-of the noise stretch (25 nV/rtHz), which gates nothing.
+figures each bench prints in that run, in which every row of the
+specification and of the project that these benches carry was met at all
+three; the only misses were of the noise stretch (25 nV/rtHz), which gates
+nothing.
+
+A fourth crossing, ff at 1.62 V and 85 C with res and cap high, was added
+later, and the noise bench ran again at all four on the circuits of commit
+b4e5459, which are those of the CI run of 1ae2e8b (`signoff sim
+crossings/crossings.toml BENCH --corner NAME`, the runs that `make crossings`
+makes). Those runs give the noise row and the fourth column; the band-pass,
+loops and start-up benches of that column ran on the same circuits, and the
+chop_in bench, which simulates the modulator alone, on those of commit
+b1ffa8f. The noise row misses 40 nV/rtHz at both crossings with fast
+transistors at 85 C and res and cap high (41.19 and 40.73), a miss on the
+pending list; at the lowest centre frequency (ss, 1.62 V, 85 C, res and cap
+high) it reads 40.20. The demodulator bench was not run at the fourth
+crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 18 18 18 18
 
    * - Figure
      - ss, -40 C, passives low
      - ff, 85 C, 1.62 V
      - ff, 85 C, passives high
+     - ff, 85 C, 1.62 V, passives high
    * - chop_in.ron_n_ohm (ohm, 200 at most)
      - 157.9
      - 49.9
      - 25.9
+     - 49.9
    * - loops.pm_gain_dm_deg (deg)
      - 60.4
      - 62.7
      - 60.4
+     - 61.0
    * - loops.pm_gain_cm_deg (deg)
      - 57.2
      - 62.6
      - 64.1
+     - 64.7
    * - loops.pm_filter_deg (deg)
      - 51.9
      - 53.6
      - 54.1
+     - 61.7
    * - loops.pm_demod_q_cm_deg (deg)
      - 86.5
      - 86.8
      - 87.3
+     - 86.6
    * - loops.t0_gain_dm (14 at least)
      - 18.0
      - 17.5
      - 20.3
+     - 19.8
    * - startup.settle_us (us, 20 at most)
      - 2.34
      - 1.06
      - 1.14
+     - 4.86
    * - bandpass.bp_q (4.5 to 5.5)
      - 5.05
      - 4.77
      - 4.91
+     - 4.79
    * - bandpass.f0_code16_khz (kHz)
      - 303.1
      - 213.2
      - 174.4
+     - 168.5
    * - bandpass.f0 at codes 0 and 31 (kHz)
      - 471.1, 227.3
      - 331.7, 159.7
      - 271.6, 130.5
+     - 262.4, 126.1
    * - demod.vos_out_mv (mV, ±0.5), five samples
      - -0.222 to 0.166
      - -0.133 to 0.095
      - -0.155 to 0.110
-   * - noise.en_250k_nv (nV/rtHz, 40 at most)
-     - 25.2
-     - 35.0
-     - 37.1
+     - not run
+   * - noise.en_250k_nv (nV/rtHz, 40 at most), commit b4e5459
+     - 27.65
+     - 38.40
+     - 41.19
+     - 40.73
 
 The tightest figure is the band-pass node-1 common-mode loop (pm_filter,
 51.9 degrees with the slow transistors and low passives). Every crossing
 leaves a zero-phase code inside the bank: f0 at code 31 lies below 250 kHz
-and f0 at code 0 above it at all three.
+and f0 at code 0 above it at all four.
 
 2 Centre-frequency extremes
 ===========================

@@ -114,8 +114,9 @@ reached, and the overload put the sampled output at -1.58, -1.30 and
 -1.64 V. The record of 20 mismatch samples at slow_cold is in
 doc/records.rst, section 10.
 
-Every row of the specification and every project row was met in that run,
-and the pending list is empty. The offset stretch of 10 uV and the
+Every row of the specification and every project row was met in that run.
+The pending list holds one row: the noise row at two crossings that CI does
+not run (section 6). The offset stretch of 10 uV and the
 linearity aim of 0.05 % are met; the noise stretch of 25 nV/rtHz and the
 output ripple's aim of 0.05 % rms (0.080 % at fast_hot) are not. The rows
 marked own are the project's, from the design reviews.
