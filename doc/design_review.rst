@@ -434,7 +434,8 @@ case by case (typical, slow_cold, fast_hot):
 - D11: the f0 extremes calibrated to codes 1 and 27, each the code nearest
   zero phase, with a code to spare at both ends. Settled.
 - R2 and V5: every case of the temperature record met the gain rows 10 C
-  from its calibration; the rule is 16 C.
+  from its calibration; the rule for temperature is 16 C, and a move of
+  the supply calls for a new calibration too (SU1).
 - R3: with the bridge at -5 mV through calibration, cal_code equals ac_code
   at all three corners.
 - S2: pm_gain_dm 60.1, 56.5 and 64.0 degrees, pm_filter 52.3, 58.1 and 62.2
