@@ -26,7 +26,7 @@ HOSTPY  ?= python3
 # python3 of signoff's bench commands and post scripts the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl layout layout-images test signoff ci clean core_loops crossings qstep overload temperature mismatch path_gain precal outbuf_cm output_filter records plots flow logic $(BENCHES)
+.PHONY: all rtl layout layout-images test pending signoff ci clean core_loops crossings qstep overload temperature mismatch path_gain precal outbuf_cm output_filter records plots flow logic $(BENCHES)
 
 all: rtl
 
@@ -84,12 +84,17 @@ logic: $(PYENV)
 test: $(PYENV)
 	python3 -m pytest -q tests
 
+# what is not met or not built yet; a missing list fails
+pending:
+	@echo "signoff/pending:"
+	@sed '/^#/d; /^$$/d' signoff/pending
+
 signoff: rtl layout $(PYENV)
 	signoff lock
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-ci: rtl layout test signoff
+ci: rtl layout test pending signoff
 
 clean:
 	rm -rf build

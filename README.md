@@ -61,7 +61,9 @@ The circuits of this design were last changed in commit e690858. The
 figures below come from the whole .ci/run that was made on a clean clone of
 commit 1ae2e8b with an empty HOME ("CI"): both configurations ended SIGNOFF
 PASS, with every row of the specification and every project row met and the
-three planted faults caught. "Record" names a make target of
+three planted faults caught. The same run on a clean clone of commit
+bf17c97, whose circuits are the same, gave the same worst figure for every
+row. "Record" names a make target of
 doc/records.rst, section 10. In every run the modulator and the gain stage
 are simulated as extracted from their layout and every other block as a
 schematic with junction areas and estimated wire loads; the whole-circuit
@@ -115,11 +117,12 @@ reached, and the overload put the sampled output at -1.58, -1.30 and
 doc/records.rst, section 10.
 
 Every row of the specification and every project row was met in that run.
-The pending list holds one row: the noise row at two crossings that CI does
-not run (section 6). The offset stretch of 10 uV and the
-linearity aim of 0.05 % are met; the noise stretch of 25 nV/rtHz and the
-output ripple's aim of 0.05 % rms (0.080 % at fast_hot) are not. The rows
-marked own are the project's, from the design reviews.
+The pending list, which CI prints before its sign-off, holds one row: the
+noise row at two crossings that CI does not run (section 6). The offset
+stretch of 10 uV and the linearity aim of 0.05 % are met; the noise stretch
+of 25 nV/rtHz and the output ripple's aim of 0.05 % rms (0.080 % at
+fast_hot) are not. The rows marked own are the project's, from the design
+reviews.
 
 ### Supply current by block
 
@@ -178,7 +181,8 @@ One bench at one corner is run by `make BENCH CORNER=slow_cold`, for example
 `make core_loops`, and the controller's bench and flow by `make logic` and
 `make flow`. `make current` prints the supply current of each block at the
 operating point after calibration. The tests of the project's measurement
-scripts and model are run by `make test`. The check that CI makes, the tests
+scripts and model are run by `make test`. The check that CI makes, the tests,
+then the pending list (`make pending`, signoff/pending without its comments),
 and then `signoff run` of signoff/naichop_core.toml and signoff/naichop.toml,
 is run by `make ci`, and .ci/run installs what it needs first.
 
@@ -189,7 +193,7 @@ tb/.
 
 | Target        | What it runs                                                        |
 |---------------|---------------------------------------------------------------------|
-| crossings     | short benches at three crossings, the chain at both f0 extremes     |
+| crossings     | short benches at four crossings, the chain at both f0 extremes      |
 | qstep         | the quadrature reading after a code step from 8 to 4                |
 | temperature   | calibration at one temperature, gain and offset 10 C away           |
 | mismatch      | the offset bench on 20 fixed-seed samples at slow_cold              |
