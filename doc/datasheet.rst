@@ -21,14 +21,13 @@ instead of the (2τ/T)·Vs of a wide-band chopper ("Chopper Stabilization
 Techniques. Part I: Chopper Amplifier Topologies Overview", section
 "Residual Offset and Noise Performances", equations 14 and 15).
 
-The band-pass centre moves with process, supply and temperature (at code 16 it lies
-at 183, 228 and 290 kHz at slow_cold, typical and fast_hot in the band-pass
-bench of the CI run of section 4), so the IP tunes it after every reset,
-and a reset is needed again after the supply or the temperature has moved
-(section 6.3). The input is switched to a 5 mV
-calibration voltage, and a successive approximation on the quadrature output
-sets a 5-bit capacitor bank to the code nearest zero phase at 250 kHz. The
-search takes 162.5 us.
+The band-pass centre moves with process, supply and temperature (at code 16 it
+lies at 183, 228 and 290 kHz at slow_cold, typical and fast_hot in the
+band-pass bench of the CI run of section 4), so the IP tunes it after every
+reset, and a reset is needed again after the supply or the temperature has
+moved (section 6.3). The input is switched to a 5 mV calibration voltage, and
+a successive approximation on the quadrature output sets a 5-bit capacitor
+bank to the code nearest zero phase at 250 kHz. The search takes 162.5 us.
 
 The analog blocks are hand-written SPICE on nfet_01v8, nfet_01v8_lvt,
 pfet_01v8, cap_mim_m3_1 and res_high_po. The input modulator and the gain
@@ -117,7 +116,7 @@ as extracted from their layout and the other blocks as schematics with
 junction areas and estimated wire loads. Rows whose run is CI come from
 the `signoff run` that .ci/run made on a clean clone of commit 1ae2e8b
 (circuits of commit e690858), in which both configurations ended SIGNOFF
-PASS. Make targets are records outside CI (doc/records.rst), on the commits
+PASS. Make targets are records outside CI (naichop records), on the commits
 named there.
 
 .. list-table::
@@ -474,14 +473,16 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient. The band-pass, demodulators, output stage, comparator, bias and
 drivers have no layout, so no figure includes their extracted parasitics.
 The crossings, the centre-frequency extremes and the temperature record were
-run on earlier commits, before the output stage (doc/records.rst), and were
-not repeated on this design, except the noise bench, which ran at four
-crossings on the circuits of this design (commit b4e5459). With fast
-transistors at 85 C and res and cap high it reads 41.19 nV/rtHz at 1.98 V
-and 40.73 at 1.62 V, above the specification's 40; that miss is on the
-pending list (README, section 6). The output stage's rows come from the outbuf
-bench (the in-phase path from a node-1 source at full scale under its three
-loads) and from the demod bench (its own offset with its inputs open).
+run on earlier commits, before the output stage (naichop records, sections 1
+to 3), and were not repeated on this design, save for two sets of runs on its
+circuits: the noise bench at all four crossings (commit b4e5459), and the
+other short benches at the fourth, ff at 1.62 V and 85 C with res and cap
+high. With fast transistors at 85 C and res and cap high the noise bench reads
+41.19 nV/rtHz at 1.98 V and 40.73 at 1.62 V, above the specification's 40;
+that miss is on the pending list (README, section 6). The output stage's rows
+come from the outbuf bench (the in-phase path from a node-1 source at full
+scale under its three loads) and from the demod bench (its own offset with its
+inputs open).
 
 5 Typical performance curves
 ============================

@@ -83,7 +83,7 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Node 1 at ±0.2 V per side around about 1.0 V, the factor of two taken
        in the demodulator.
      - chain.fullscale_error_pct at slow_cold; the short benches at the ss,
-       -40 C crossing with res and cap low (doc/records.rst, section 1).
+       -40 C crossing with res and cap low (naichop records, section 1).
    * - D6
      - Mid-rail switches sized at typical measure about 1.9 kohm at slow_cold.
      - Breaks the gain and the function at slow_cold.
@@ -124,7 +124,7 @@ whether that test exists and what it has shown. Section 2 gives the runs.
      - Costs margin at the crossings.
      - Typical tunes near code 12, transconductors with gm·R of 10 or more,
        both f0 extremes run as crossings.
-     - chain at the two f0 extremes, outside CI (doc/records.rst,
+     - chain at the two f0 extremes, outside CI (naichop records,
        section 2): codes 1 and 27, each the code nearest zero phase.
    * - R1
      - In the demodulator the upper current sources sit after the switches,
@@ -143,7 +143,7 @@ whether that test exists and what it has shown. Section 2 gives the runs.
        measure at one temperature.
      - The datasheet tells the user to pulse RST_N after a temperature change
        of 16 C or more, and after the supply has moved (SU1).
-     - make temperature (doc/records.rst, section 3), which sets the rule at
+     - make temperature (naichop records, section 3), which sets the rule at
        16 C from the measured phase change per kelvin.
    * - R3
      - With the bridge at +5 mV during calibration, a select stuck on the
@@ -472,14 +472,14 @@ every whole-circuit bench (typical, slow_cold, fast_hot):
 The cases of the review in use were run in the whole `signoff run` of both
 configurations that .ci/run made on a clean clone of commit 1ae2e8b
 (circuits of commit e690858), with an empty HOME; both ended SIGNOFF PASS.
-The records are those of doc/records.rst, section 10. Figures are typical,
+The records are those of section 10 of naichop records. Figures are typical,
 slow_cold and fast_hot:
 
 - U3: gain_cal 103.07 to 103.57, 101.70 to 102.51 and 102.07 to 102.52 V/V
   over five samples a corner (CI), against 97.2 to 105.4 and 92.9 to
   105.7 V/V at typical and slow_cold before. The demod bench's gain_path had
   a sigma of 0.163, 0.155 and 0.188 % of its mean (CI), against the aim of
-  0.5 %. The 20-sample record at slow_cold is in doc/records.rst, section
+  0.5 %. The 20-sample record at slow_cold is in naichop records, section
   10.1. Met.
 - U5: inl_pct 0.0043, 0.0075 and 0.0018 % against 0.1 % (CI), against
   0.15 and 0.28 % at typical and slow_cold before the band-pass change.

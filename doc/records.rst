@@ -35,14 +35,12 @@ A fourth crossing, ff at 1.62 V and 85 C with res and cap high, was added
 later, and the noise bench ran again at all four on the circuits of commit
 b4e5459, which are those of the CI run of 1ae2e8b (`signoff sim
 crossings/crossings.toml BENCH --corner NAME`, the runs that `make crossings`
-makes). Those runs give the noise row and the fourth column; the band-pass,
-loops and start-up benches of that column ran on the same circuits, and the
-chop_in bench, which simulates the modulator alone, on those of commit
-b1ffa8f. The noise row misses 40 nV/rtHz at both crossings with fast
-transistors at 85 C and res and cap high (41.19 and 40.73), a miss on the
-pending list; at the lowest centre frequency (ss, 1.62 V, 85 C, res and cap
-high) it reads 40.20. The demodulator bench was not run at the fourth
-crossing.
+makes). Those runs give the noise row and the fourth column, whose other
+benches ran on the same circuits (the chop_in and demod benches on the tree
+of commit 64e238a, whose circuits are those too). The noise row misses
+40 nV/rtHz at both crossings with fast transistors at 85 C and res and cap
+high (41.19 and 40.73), a miss on the pending list; at the lowest centre
+frequency (ss, 1.62 V, 85 C, res and cap high) it reads 40.20.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +105,7 @@ crossing.
      - -0.222 to 0.166
      - -0.133 to 0.095
      - -0.155 to 0.110
-     - not run
+     - -0.122 to 0.182
    * - noise.en_250k_nv (nV/rtHz, 40 at most), commit b4e5459
      - 27.65
      - 38.40
@@ -308,7 +306,7 @@ calibrated gain 95.7 to 109.6 V/V, inside 90 to 110 but close to its top in
 one sample; the gain rows themselves are judged without mismatch by the
 chain bench. The first five samples are those of the CI run. An earlier run
 of the same target, on the offset bench before its zero reading was
-extrapolated (doc/failures.rst, section 7), gave a mean of 1.25 uV, high by
+extrapolated (naichop design failures, section 7), gave a mean of 1.25 uV, high by
 the settling that this bench now removes.
 
 5 Quadrature step
@@ -518,7 +516,7 @@ Their outputs are not kept.
 
 - The model bench's transient (benches/model_transient.sp) with the bridge at
   ±1 mV instead of ±5 mV, at slow_cold and code 4, gave 102.78 V/V against
-  101.53 V/V at ±5 mV and 103.10 V/V from the model (doc/failures.rst,
+  101.53 V/V at ±5 mV and 103.10 V/V from the model (naichop design failures,
   section 7).
 - The offset bench (benches/offset.sp of commit bd065ff) continued to 344 us
   on two typical samples gave a zero reading of 1.111 and 1.240 uV over 328
@@ -624,7 +622,7 @@ Against the record of section 4, the sigma of the calibrated gain fell from
 code 4. The same target on commit 534a231, before the output filter's
 change, gave 101.61 ± 0.44 V/V, -4.68 to 0.76 mV of output common mode and
 no figures for samples 3 and 14, whose operating points did not converge;
-the offset deck now raises ngspice's iteration limits (doc/failures.rst,
+the offset deck now raises ngspice's iteration limits (naichop design failures,
 section 9).
 
 10.2 Gain of the in-phase path
@@ -657,7 +655,7 @@ built the linearity bench (before the band-pass change): calibration, the
 value the sampled output was back within 0.1 % 97.0 us after the return,
 the same as the linearity bench on that design. Against the reading taken
 120 to 180 us after DONE it read 140 us, because that reading still moved
-by about 0.1 % (doc/failures.rst, section 9). In the linearity bench of that
+by about 0.1 % (naichop design failures, section 9). In the linearity bench of that
 design the nodes of the path came back in the order below after the return
 (typical, within 0.1 % of their excursion).
 
@@ -689,7 +687,7 @@ holds the recovery beyond the filter.
 That reading held for the typical corner of that design; at slow_cold the
 recovery read 131 us in the CI run of commit e6cfb93, and a cut copy of the
 deck showed the demodulator's outputs clipping while the filter's input node
-followed the output's slope (doc/failures.rst, section 9).
+followed the output's slope (naichop design failures, section 9).
 
 10.5 Output filter
 ------------------
@@ -704,7 +702,7 @@ chop-period mean of the output stays within 0.1 % from 62.7, 64.2 and
 67.0 us with every time constant scaled by 0.85, 1 and 1.19, against 86.2,
 100.3 and 117.9 us for the former pair. The scale of 1.19 is the ratio of
 the former pair's ring period at slow_cold, in a copy of the linearity deck
-cut to the overload (doc/failures.rst, section 9), to its period at 20 kHz.
+cut to the overload (naichop design failures, section 9), to its period at 20 kHz.
 The CI run read 76, 94 and 64 us on transistors (README, section 3); the
 difference is the dip that the nulling integrator leaves, which the model
 does not hold.

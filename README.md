@@ -21,12 +21,12 @@ The band-pass centre moves with process, supply and temperature, so it is
 tuned after every reset, and RST_N is pulsed again after the supply or the
 temperature has moved (datasheet, section 6.3). The input is switched to a
 5 mV calibration voltage, and a successive approximation sets a 5-bit
-capacitor bank, eight chop periods a step. A quadrature demodulator integrates its output current over the last
-two chop periods of each step, so the 500 kHz ripple integrates to zero and
-no slow low-pass delays the reading, and a StrongARM comparator reads the
-sign of the band-pass phase at 250 kHz at the end of that window. A half-LSB
-unit that is off during the search makes the result the code nearest zero
-phase.
+capacitor bank, eight chop periods a step. A quadrature demodulator integrates
+its output current over the last two chop periods of each step, so the 500 kHz
+ripple integrates to zero and no slow low-pass delays the reading, and a
+StrongARM comparator reads the sign of the band-pass phase at 250 kHz at the
+end of that window. A half-LSB unit that is off during the search makes the
+result the code nearest zero phase.
 
 The analog blocks are hand-written SPICE subcircuits in ip/ on
 nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po. The input
@@ -64,7 +64,7 @@ PASS, with every row of the specification and every project row met and the
 three planted faults caught. The same run on a clean clone of commit
 bf17c97, whose circuits are the same, gave the same worst figure for every
 row. "Record" names a make target of
-doc/records.rst, section 10. In every run the modulator and the gain stage
+naichop records, section 10. In every run the modulator and the gain stage
 are simulated as extracted from their layout and every other block as a
 schematic with junction areas and estimated wire loads; the whole-circuit
 benches load OUTP and OUTN with a converter's input branch and read its
@@ -114,7 +114,7 @@ routed with no violation and setup and hold slacks of 20.02 and 0.669 ns
 code; it set codes 12, 4 and 23, the codes that the chain's calibration
 reached, and the overload put the sampled output at -1.58, -1.30 and
 -1.64 V. The record of 20 mismatch samples at slow_cold is in
-doc/records.rst, section 10.
+naichop records, section 10.
 
 Every row of the specification and every project row was met in that run.
 The pending list, which CI prints before its sign-off, holds one row: the
@@ -208,18 +208,21 @@ tb/.
 
 ## 5 Simulation cost
 
-The CI run of section 3 took 17,164 CPU s (4.77 CPU hours: 17,084 s user
-and 80 s system, from `time` around .ci/run) and 52.1 minutes of wall time
-on eight cores, against 12,803 CPU s and 30.1 minutes for the last complete
-run before this design (commit 320e5cd). It is over the budget of 3.5 CPU
-hours and over CI's aim of 30 minutes on eight cores, and a two-core
-machine would need about 143 minutes. The wall time is longer than a
-perfect share of eight cores (36 minutes) because the linearity bench's
-three runs of 1,295 to 1,345 s started 26 minutes into the run (their
-folders' first files) and ended it with three cores busy.
+The CI run of section 3 took 17,164 CPU s (4.77 CPU hours: 17,084 s user and
+80 s system, from `time` around .ci/run) and 52.1 minutes of wall time on
+eight cores, against 12,803 CPU s and 30.1 minutes for the last complete run
+before this design (commit 320e5cd). It is over the budget of 3.5 CPU hours
+and over CI's aim of 30 minutes on eight cores, and a two-core machine would
+need about 143 minutes. The later clean-clone run of commit bf17c97, on the
+same circuits and on eight cores, took 46 minutes of wall time, from its start
+to its log's last write; its CPU time was not counted, and the table below is
+from the run of section 3. The wall time of the run of section 3 is longer
+than a perfect share of eight cores (36 minutes) because the linearity bench's
+three runs of 1,295 to 1,345 s started 26 minutes into the run (their folders'
+first files) and ended it with three cores busy.
 
-Read from the run folders of that run (the span of each folder's files,
-close to its CPU time with the machine full), the time went as below.
+Read from the run folders of the run of section 3 (the span of each folder's
+files, close to its CPU time with the machine full), the time went as below.
 
 | Bench        | Share | Seconds | Each run                                  |
 |--------------|-------|---------|-------------------------------------------|
@@ -233,7 +236,7 @@ close to its CPU time with the machine full), the time went as below.
 The linearity bench is this design's new cost. Its time goes on its first
 level (152 us from the operating point), five levels of 128 us, a 100 us
 overload and 160 us after the return. Two cheaper schedules were tried and
-dropped (doc/failures.rst, section 9): 48 us levels with the settling taken
+dropped (naichop design failures, section 9): 48 us levels with the settling taken
 out by one step response read 0.231 % against 0.152 %, and 64 us levels
 after an equal step read the levels in the middle of the output filter's
 ringing. A longer simulator step saved 11 %. With the faster output filter
@@ -255,7 +258,7 @@ took 22.3 CPU s before the output stage, 26.3 s with it and 1 pF a side, and
    its peak and fitted over half a period, and the model transient cut to
    184 us (commits 79eef64 and 320e5cd). The run of commit 79eef64 took
    11,585 CPU s, but read the calibrated gain before the last code change
-   had settled (doc/failures.rst, section 8); reading it 35 us after DONE
+   had settled (naichop design failures, section 8); reading it 35 us after DONE
    again added about 1,200 s.
 
 The offset bench is the largest share: fifteen samples, each 344 us of
@@ -280,9 +283,9 @@ The design departs from its plan in the points below.
   that the plan did not have) instead of filtering with an RC low-pass.
 - The model is small-signal. At ±5 mV it lies 0.7 to 1.5 % above the
   transistors, and a ±1 mV run at slow_cold showed that about 1.2 % of that
-  is compression at full scale (doc/failures.rst, section 7).
+  is compression at full scale (naichop design failures, section 7).
 - Offsets printed before commit bd065ff, in earlier CI runs and in the
-  mismatch record of doc/records.rst section 4, carry 0.4 to 0.5 uV of
+  mismatch record of naichop records, section 4, carry 0.4 to 0.5 uV of
   settling in the zero reading.
 - The controller's fast timing uses the kit's fastest sky130_fd_sc_hd view,
   1.95 V, below the supply's 1.98 V. CAL_EN has no synchronizer and must be
@@ -304,18 +307,18 @@ The design departs from its plan in the points below.
   the chain's calibration reaches (code_error_lsb 0 at every CI corner).
   Each of its levels is held 128 us, which makes it the dearest bench of
   the run; shorter levels read the staircase during the output filter's
-  ringing (doc/failures.rst, section 9).
+  ringing (naichop design failures, section 9).
 - After an overload the sampled output dips about 0.3 % below the +5 mV
   reading 60 to 75 us after the bridge returns at typical and slow_cold
   (datasheet, Figure 10), which the linear model of the filter does not
   show, after the output stage's nulling integrator comes back from about
   25 mV of trim that it reaches while the output is clipped
-  (doc/failures.rst, section 9). That dip sets the recovery time (94 us at
+  (naichop design failures, section 9). That dip sets the recovery time (94 us at
   slow_cold against 100); no attempt to hold the integrator during an
   overload has been made.
 - The bottom plates of the bank's off capacitors float and drift back
   through the switches' junctions for hundreds of microseconds after reset,
-  which moves the band-pass gain by about 0.1 % (doc/failures.rst,
+  which moves the band-pass gain by about 0.1 % (naichop design failures,
   section 9). The benches read the gain 35 us after DONE, inside that drift.
 - Halving the band-pass input transconductor raised the input noise by
   about 3 nV/rtHz at every corner, because the band-pass's own noise is
@@ -330,17 +333,18 @@ The design departs from its plan in the points below.
   samples of `make mismatch` and one of a CI run did not converge at their
   operating point; the same deck converged when run again by hand. With
   the raised limits every sample of the last CI run and of `make mismatch`
-  ran to its end. The cause is not known (doc/failures.rst, section 9).
+  ran to its end. The cause is not known (naichop design failures, section 9).
 - The converter's sampler in the benches has no non-overlap generator: its
   sampling and reset gates cross within one inverter delay. It runs in
   bursts, from 20 us before each reading to its end, because a 40 us
   probe of the amplifier ran about 30 % slower with it sampling than with
-  1 pF (doc/failures.rst, section 8). The records of the held code,
+  1 pF (naichop design failures, section 8). The records of the held code,
   the quadrature step and the spikes keep the plain 1 pF load.
 - The chain fits its 5 kHz gain over half a period, to hold the CPU time.
 - CI took 4.77 CPU hours, over the budget of 3.5, and 52 minutes on eight
-  cores, over the aim of 30 (section 5).
-- The output stage's own bench and loops ran at the crossings (doc/records.rst,
+  cores, over the aim of 30 (section 5); the run of bf17c97 took 46 minutes,
+  and its CPU time was not counted.
+- The output stage's own bench and loops ran at the crossings (naichop records,
   section 9) with its former 20 kHz filter; the demod bench and the
   whole-circuit benches did not, and none of them was repeated there with
   the third-order filter.
